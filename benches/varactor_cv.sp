@@ -1,0 +1,87 @@
+Nittank varactor C-V: pair across tp-tn at 2.4 GHz, and one bare pfet unit
+.param vdd=1.8
+.include ../blocks/varactor.spice
+
+* pair, tank nodes at vdd, differential drive of 1 V
+vp tp 0 dc {vdd} ac 0.5
+vn tn 0 dc {vdd} ac 0.5 180
+vtune tune 0 dc 0
+rtune tune vtune 10k
+vvar vvar 0 dc 1.45
+xdut tp tn vtune vvar 0 varactor
+
+* bare 5/0.5 unit, source, drain and well at ground
+vgate gate 0 dc 0 ac 1
+xbare 0 gate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+.control
+set num_threads=1
+let f = 2.4e9
+let w = 2*pi*f
+
+echo "pair: vtune_v cdiff_ff dcdv_pf_per_v q"
+let cpair = vector(19)
+let qpair = vector(19)
+let k = 0
+repeat 19
+  let vt = 0.1*k
+  alter vtune dc = $&vt
+  ac lin 1 2.4e9 2.4e9
+  let y = -i(vp)
+  let cpair[k] = imag(y)/w*1e15
+  let qpair[k] = imag(y)/real(y)
+  let k = k + 1
+end
+let k = 0
+repeat 19
+  let vt = 0.1*k
+  let lo = k - 1
+  let hi = k + 1
+  if k = 0
+    let lo = 0
+  end
+  if k = 18
+    let hi = 18
+  end
+  let slope = (cpair[hi] - cpair[lo])/(0.1*(hi - lo))/1000
+  let cval = cpair[k]
+  let q = qpair[k]
+  echo "pair: $&vt $&cval $&slope $&q"
+  let k = k + 1
+end
+
+echo "bare: vgw_v cgate_ff q"
+let k = 0
+repeat 25
+  setplot const
+  let vgw = -1.2 + 0.1*k
+  alter vgate dc = $&vgw
+  ac lin 1 2.4e9 2.4e9
+  let vgw = const.vgw
+  let y = -i(vgate)
+  let cval = imag(y)/w*1e15
+  let q = imag(y)/real(y)
+  echo "bare: $&vgw $&cval $&q"
+  let k = k + 1
+end
+
+* figures
+let cdiff_vt0v3_ff = cpair[3]
+let cdiff_vt0v9_ff = cpair[9]
+let cdiff_vt1v5_ff = cpair[15]
+let dcdv_vt0v9_pf_per_v = (cpair[10] - cpair[8])/0.2/1000
+let q_min = qpair[3]
+let k = 3
+repeat 13
+  if qpair[k] < q_min
+    let q_min = qpair[k]
+  end
+  let k = k + 1
+end
+echo "cdiff_vt0v3_ff = $&cdiff_vt0v3_ff"
+echo "cdiff_vt0v9_ff = $&cdiff_vt0v9_ff"
+echo "cdiff_vt1v5_ff = $&cdiff_vt1v5_ff"
+echo "dcdv_vt0v9_pf_per_v = $&dcdv_vt0v9_pf_per_v"
+echo "q_min_vt0v3_1v5 = $&q_min"
+.endc
+.end

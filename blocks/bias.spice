@@ -1,0 +1,78 @@
+* Nittank bias: metal-replica V-I converter and iref copies
+
+.subckt bias vdd vss iref vpb vnb icas vvar fb vx
+
+* iref sink, 25 uA per finger
+* Long L because the feed's drain follows vdd through the pfet master diode.
+xmn_ref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_ref2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_feed vpm iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* pfet master and copies, 2.5 uA per 8/2 finger: R_m 50 uA, vnb 50 uA, icas 10 uA, OTA tail 10 uA
+* Low current density keeps |vds| headroom at ss_cold, where |vgs| reaches 1.25 V.
+xmp_master vpm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8
+xmp_rm vm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
+xmp_vnb vnb vpm vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
+xmp_icas icas vpm vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+xmp_tail tail vpm vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+
+* buffer reference diode, 50 uA
+xmn_vnb vnb vnb vss vss sky130_fd_pr__nfet_01v8 w=5 l=1 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+
+* metal replica, 2 kOhm of met1 for 0.1 V at 50 uA
+r_m vm vss sky130_fd_pr__res_generic_m1 w=0.14 l=1629
+
+* OTA input pair, 5 uA each
+* The pfet's high threshold lets the drains sit up to 1 V above the 0.1 V gates, and
+* the body on the tail node keeps the tail pfet out of triode at ss_cold.
+xmp_in1 d1 vm tail tail sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmp_in2 o1 fb tail tail sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+
+* OTA mirror load, long L for gain
+xmn_ld1 d1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmn_ld2 o1 d1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* dominant pole, about 1 pF for a crossing near 8 MHz
+xc_comp o1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+
+* vpb driver into a two-unit pfet diode
+* The driver has five times the load's W, so o1 sits near d1 when the diode carries 25 uA.
+xmn_drv vpb o1 vss vss sky130_fd_pr__nfet_01v8 w=10 l=2 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xmp_dio1 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_dio2 vpb vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* V-I pfet, four DAC units so that one unit carries I_x/4
+xmp_vi1 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_vi2 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_vi3 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_vi4 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* R_p0, 2 kOhm of high_po, wide so the untracked heads stay small
+xr_p0 vx vss vss sky130_fd_pr__res_high_po w=2 l=11
+
+* vvar generator: the nfet's vgs times 1.25
+* We take vvar from an nfet held near its zero-TC point (3 uA in 1/4) rather than from
+* I times R, which would carry the poly corner and move 0.14 V over temperature.
+xmp_var gen vpm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
+xmn_var gen gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr_v1 gen gx vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr_v2 gx g2 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr_v3 g2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr_v4 g3 g4 vss sky130_fd_pr__res_high_po w=0.35 l=110
+xr_v5 g4 vss vss sky130_fd_pr__res_high_po w=0.35 l=110
+xc_gen gen vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* vvar filter, 2 MOhm into 3.6 pF
+* One pole is not enough: with all 5.4 pF on the generator node its noise is still
+* 46 nV/rtHz at 1 MHz, and the varactor turns common-mode noise on vvar into FM noise.
+xr_f1 gen f1 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_f2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_f3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_f4 f3 f4 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_f5 f4 f5 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_f6 f5 f6 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_f7 f6 f7 vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_f8 f7 vvar vss sky130_fd_pr__res_high_po w=0.35 l=250
+xc_var1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_var2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+.ends bias

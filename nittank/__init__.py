@@ -1,0 +1,1 @@
+"""Measurement and trim code for the Nittank LC oscillator."""

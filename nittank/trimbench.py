@@ -1,0 +1,88 @@
+"""Trim bench: trim a die at 27 C and 1.8 V, then measure it at the corner with the codes held."""
+
+import concurrent.futures
+import math
+import os
+import sys
+
+from . import phasenoise, post, sim, trim, waves
+
+TRIM_TEMPERATURE = 27
+TRIM_VDD = 1.8
+WINDOW = (20e-9, 30e-9)
+TUNE_POINTS = {"f_vt0v3_ghz": 0.3, "f_vt1v5_ghz": 1.5, "f_vt0v5_ghz": 0.5, "f_vt1v3_ghz": 1.3}
+WORKERS = 2
+
+
+def parameters(band, amp, tune):
+    bits = [f"b{bit}={(band >> bit) & 1}" for bit in range(4)] + [f"a{bit}={(amp >> bit) & 1}" for bit in range(3)]
+    return " ".join(bits) + f" tune={tune:g}"
+
+
+def measure(name, header_text, netlist, folder, band, amp, tune):
+    """One transient of the whole circuit; frequency only when the output swings at least 0.3 V."""
+    text = sim.deck("trim.sp", header_text, netlist, [
+        (r"^\.param b0=.*$", f".param {parameters(band, amp, tune)}"),
+        (r"^wrdata trim\.txt", f"wrdata {name}.txt"),
+    ])
+    sim.run(text, name, folder)
+    time, values = post.transient(folder / f"{name}.txt", 4)
+    output, supply, tank = values.T
+    frequency, swing = waves.live_frequency(time, output, *WINDOW)
+    return {
+        "frequency": frequency,
+        "swing": swing,
+        "tank_swing": waves.swing(time, tank, *WINDOW),
+        "supply_current": -waves.mean_over_cycles(time, supply, output, *WINDOW),
+    }
+
+
+def run_all(points, header_text, netlist, folder):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        futures = {name: pool.submit(measure, name, header_text, netlist, folder, *point) for name, point in points.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def main():
+    header, netlist, folder = sim.environment_paths()
+    try:
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        at_trim = sim.header_at(header, TRIM_TEMPERATURE, TRIM_VDD)
+        at_corner = sim.header_at(header)
+
+        # band code from two tester frequencies
+        probes = {f"trim_band{code}": (code, 4, TRIM_VDD / 2) for code in trim.BAND_PROBES}
+        found = run_all(probes, at_trim, netlist, folder)
+        band = trim.band_code([(code, found[f"trim_band{code}"]["frequency"]) for code in trim.BAND_PROBES])
+
+        # amplitude code from two tester swings at that band code
+        probes = {f"trim_amp{code}": (band, code, TRIM_VDD / 2) for code in trim.AMPLITUDE_PROBES}
+        found = run_all(probes, at_trim, netlist, folder)
+        amp = trim.amplitude_code([(code, found[f"trim_amp{code}"]["swing"]) for code in trim.AMPLITUDE_PROBES])
+
+        # the die at the corner with its codes held
+        points = {name: (band, amp, tune) for name, tune in TUNE_POINTS.items()}
+        points["mid"] = (band, amp, vdd / 2)
+        found = run_all(points, at_corner, netlist, folder)
+        mid = found["mid"]
+        noise = phasenoise.estimate(at_corner, netlist, folder, parameters(band, amp, vdd / 2), mid["frequency"],
+                                    mid["tank_swing"], (found["f_vt1v3_ghz"]["frequency"] - found["f_vt0v5_ghz"]["frequency"]) / 0.8)
+    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError, KeyError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"band_code = {band}")
+    print(f"amp_code = {amp}")
+    for name in TUNE_POINTS:
+        print(f"{name} = {found[name]['frequency'] / 1e9:.6g}")
+    print(f"f_mid_ghz = {mid['frequency'] / 1e9:.6g}")
+    print(f"swing_pk_v = {mid['swing']:.6g}")
+    print(f"tank_swing_pk_v = {mid['tank_swing']:.6g}")
+    print(f"idd_ma = {mid['supply_current'] * 1e3:.6g}")
+    for name, value in noise.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
