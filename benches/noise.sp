@@ -1,6 +1,6 @@
 * Nittank phase-noise estimate: tank impedance with the pair off, noise at the balanced operating point
 .param vdd=1.8
-.param b0=0 b1=0 b2=0 b3=1 a0=0 a1=0 a2=1 tune=0.9 enable=1 f0=2.4g
+.param b0=0 b1=0 b2=0 b3=1 a0=0 a1=0 a2=1 tune=0.9 enable=1
 .include ../blocks/nittank.spice
 
 * The trim command flattens xdut into this deck, so the tank nodes tp and tn and the
@@ -11,7 +11,7 @@ rsupply supply vdd 0.1
 iref 0 iref 50u
 * Bench source impedances are made noiseless: the estimate is of the macro alone.
 rref iref 0 1meg noisy=0
-vtune tune_drive 0 {tune}
+vtune tune_drive 0 {tune} ac 1
 rtune tune_drive vtune 10k noisy=0
 ven en_drive 0 {enable*vdd}
 ren en_drive en 1k noisy=0

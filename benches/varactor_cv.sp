@@ -52,6 +52,8 @@ end
 
 echo "bare: vgw_v cgate_ff q"
 let k = 0
+* Each ac pass opens a new plot, so we set the bias in const and read it
+* back there for the row.
 repeat 25
   setplot const
   let vgw = -1.2 + 0.1*k

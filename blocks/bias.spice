@@ -47,19 +47,18 @@ xmp_vi2 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 xmp_vi3 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_vi4 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* R_p0, 2 kOhm of high_po, wide so the untracked heads stay small
-xr_p0 vx vss vss sky130_fd_pr__res_high_po w=2 l=11
+* R_p0, 3.6 kOhm of high_po for I_x near 27 uA; wide so the untracked heads stay small
+xr_p0 vx vss vss sky130_fd_pr__res_high_po w=2 l=22
 
-* vvar generator: the nfet's vgs times 1.25
-* We take vvar from an nfet held near its zero-TC point (3 uA in 1/4) rather than from
-* I times R, which would carry the poly corner and move 0.14 V over temperature.
-xmp_var gen vpm vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=2 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16
-xmn_var gen gx vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr_v1 gen gx vss sky130_fd_pr__res_high_po w=0.35 l=110
-xr_v2 gx g2 vss sky130_fd_pr__res_high_po w=0.35 l=110
-xr_v3 g2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=110
-xr_v4 g3 g4 vss sky130_fd_pr__res_high_po w=0.35 l=110
-xr_v5 g4 vss vss sky130_fd_pr__res_high_po w=0.35 l=110
+* vvar generator: 0.8 vdd from a poly divider
+* The varactor's C-V curve needs its gates near 1.3 V at ss_cold and 1.4 to 1.6 V at
+* ff_hot, which a fixed reference cannot give within 0.17 V of a 1.62 V supply. Equal
+* segments keep the ratio free of the head resistance and the poly corner.
+xr_v1 vdd gen vss sky130_fd_pr__res_high_po w=0.35 l=270
+xr_v2 gen g2 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xr_v3 g2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xr_v4 g3 g4 vss sky130_fd_pr__res_high_po w=0.35 l=270
+xr_v5 g4 vss vss sky130_fd_pr__res_high_po w=0.35 l=270
 xc_gen gen vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vvar filter, 2 MOhm into 3.6 pF

@@ -1,9 +1,10 @@
 * Nittank varactor pair: AC-coupled accumulation-mode pfets, wells on vtune
 
-* The gates sit at vvar (1.45 V) through the bias resistors, so the
-* gate-to-well voltage runs from +1.15 V to -0.05 V over vtune 0.3 to 1.5 V.
-* The C-V curve moves about +0.2 V at ff_hot and -0.15 V at ss_cold; at this
-* vvar its minimum stays above vtune 1.5 V at ff_hot with the swing on.
+* The gates sit at vvar, 0.8 vdd from the bias (1.30 V at 1.62 V, 1.44 V at 1.8 V,
+* 1.58 V at 1.98 V), so gate-to-well runs from about +1.1 to -0.05 V over vtune 0.3 to
+* 1.5 V. The C-V curve moves about +0.2 V at ff_hot and -0.15 V at ss_cold; with vvar
+* below about 1.4 V at ff_hot the large-signal minimum falls inside vtune 1.5 V and
+* Kvco turns negative there.
 .subckt varactor tp tn vtune vvar vss
 
 * coupling, 7.3 pF a side: 4.3x the varactor's 1.69 pF peak, so 0.81 to 0.94

@@ -71,8 +71,11 @@ def flatten_top(deck_text, top_text):
     return deck_text[:instance.start()] + "\n".join(lines) + deck_text[instance.end():]
 
 
-def _deck(header_text, netlist, parameters, control):
-    text = sim.deck("noise.sp", header_text, netlist, [(r"^\.param b0=.*$", f".param {parameters}")])
+def _deck(header_text, netlist, parameters, control, shorted=True):
+    replacements = [(r"^\.param b0=.*$", f".param {parameters}")]
+    if not shorted:
+        replacements.append((r"^(cshort|vshort|hsense) .*$", ""))
+    text = sim.deck("noise.sp", header_text, netlist, replacements)
     top = (sim.ROOT / "blocks" / "nittank.spice").read_text()
     return flatten_top(text, top) + f"\n.control\n{control}\n.endc\n.end\n"
 
@@ -82,7 +85,7 @@ def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, kvco
 
     # tank with the pair off
     sweep = f"ac lin 801 {0.8 * f0_hz:.6g} {1.2 * f0_hz:.6g}\nset wr_singlescale\nwrdata noise_tank.txt 2*v(tp,tn)"
-    sim.run(_deck(header_text, netlist, parameters + " enable=0", sweep), "noise_tank", folder)
+    sim.run(_deck(header_text, netlist, parameters + " enable=0", sweep, shorted=False), "noise_tank", folder)
     table = post.read_table(folder / "noise_tank.txt", 3)
     f_res, r_p, loaded_q = resonance(table[:, 0], table[:, 1] + 1j * table[:, 2])
 
@@ -91,7 +94,7 @@ def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, kvco
             f"noise v(gate_cm) vtune lin 1 {OFFSET_HZ:.6g} {OFFSET_HZ:.6g}\nsetplot noise1\nprint onoise_spectrum")
     densities = []
     for index, control in enumerate(runs):
-        log = sim.run(_deck(header_text, netlist, parameters, control), f"noise_{index}", folder)
+        log = sim.run(_deck(header_text, netlist, parameters + " enable=1", control), f"noise_{index}", folder)
         found = re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)
         if len(found) != 1:
             raise NoiseError(f"noise run {index} printed no onoise_spectrum")
