@@ -7,7 +7,7 @@ vp tp 0 dc {vdd} ac 0.5
 vn tn 0 dc {vdd} ac 0.5 180
 vtune tune 0 dc 0
 rtune tune vtune 10k
-vvar vvar 0 dc 1.45
+vvar vvar 0 dc {0.8*vdd}
 xdut tp tn vtune vvar 0 varactor
 
 * bare 5/0.5 unit, source, drain and well at ground

@@ -1,4 +1,5 @@
 * Nittank bank: 4-bit switched MIM bank across the tank
+* Written by scripts/bank_gen.py; edit the sizes there, not here.
 
 .subckt bank tp tn sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd vss
 
