@@ -1,5 +1,6 @@
 Nittank bias loop closed, response to a 10 % iref step
 .include ../blocks/bias.spice
+.include ../blocks/dac.spice
 
 .param vdd=1.8
 
@@ -12,31 +13,16 @@ riref iref 0 1meg
 * loop closed as at the top level
 xdut vdd 0 iref vpb vnb icas vvar vx vx bias
 
-* 16 DAC unit gates, drains at the tail mirror input
-vdacd dacd 0 {vdd-0.9}
-xdac1 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac2 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac3 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac4 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac5 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac6 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac7 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac8 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac9 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac10 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac11 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac12 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac13 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac14 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac15 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdac16 dacd vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the DAC as the load on vpb, all bits on, its output at the tail mirror input
+vdacd idac 0 {vdd-0.9}
+xload idac vpb vdd vdd vdd 0 0 0 vdd 0 dac
 
 * routing estimates of blocks/wires.spice on vpb and vx
 cwire_vpb vpb 0 40f
 cwire_vx vx 0 5f
 
 * tail cascode-bias diode on icas
-xcasdiode icas icas 0 0 sky130_fd_pr__nfet_01v8 w=1 l=2 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcasdiode icas icas 0 0 sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .control
 set num_threads=1
