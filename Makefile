@@ -6,9 +6,13 @@ CONFIG := signoff/nittank.toml
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.PHONY: all build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress clean
+.PHONY: all setup build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress clean
 
 all: build
+
+# Python packages the measurement code imports
+setup:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
 build: build/ctrl/ctrl.spice
 
@@ -20,12 +24,14 @@ build/ctrl/ctrl.spice: build/ctrl/ctrl.json scripts/ctrl_spice.py
 	$(PYTHON) scripts/ctrl_spice.py $< $(CELLS_SPICE) $@
 
 # the main job: the whole circuit at the typical corner
-typical: build
+typical: setup build
 	$(SIGNOFF) sim $(CONFIG) function --corner tt
 	$(SIGNOFF) sim $(CONFIG) trim --corner tt
 
 # the tests and sign-off; only the last line SIGNOFF PASS is signed off
-test: pytest signoff
+test: setup
+	$(MAKE) pytest
+	$(MAKE) signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests

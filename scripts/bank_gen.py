@@ -3,7 +3,7 @@
 
 import sys
 
-plate_side = 12.6  # MIM side per plate, um
+plate_side = 13.1  # MIM side per plate, um
 switch_width = 80.0  # main switch half width, um
 switch_fingers = 16
 pull_width = 0.5  # pull-down width
@@ -56,7 +56,7 @@ for bit in range(4):
         plate_p, plate_n, hold = f"plate_p{tag}", f"plate_n{tag}", f"hold{tag}"
         first = bit == 0
         if first:
-            line("* plates sized for a 0.12 pF step over the switch's off capacitance")
+            line("* plates sized for a 0.13 pF step over the switch's off capacitance, so code 15 reaches 2.1 GHz at ff")
         line(f"xcap_p{tag} tp {plate_p} sky130_fd_pr__cap_mim_m3_1 w={plate_side:g} l={plate_side:g}")
         line(f"xcap_n{tag} tn {plate_n} sky130_fd_pr__cap_mim_m3_1 w={plate_side:g} l={plate_side:g}")
         if first:
