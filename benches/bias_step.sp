@@ -35,13 +35,15 @@ meas tran vx_peak max v(vx) from=1u to=4u
 meas tran vpb_before find v(vpb) at=0.99u
 meas tran vpb_after find v(vpb) at=3.9u
 meas tran vpb_dip min v(vpb) from=1u to=4u
-meas tran vm_rise_ns trig v(xdut.vm) val={vx_before+0.1*(vx_after-vx_before)} rise=1 targ v(xdut.vm) val={vx_before+0.9*(vx_after-vx_before)} rise=1
-meas tran vx_rise_ns trig v(vx) val={vx_before+0.1*(vx_after-vx_before)} rise=1 targ v(vx) val={vx_before+0.9*(vx_after-vx_before)} rise=1
+meas tran vm_before find v(xdut.vm) at=0.99u
+meas tran vm_after find v(xdut.vm) at=3.9u
+meas tran vm_rise_s trig v(xdut.vm) val={vm_before+0.1*(vm_after-vm_before)} rise=1 targ v(xdut.vm) val={vm_before+0.9*(vm_after-vm_before)} rise=1
+meas tran vx_rise_s trig v(vx) val={vx_before+0.1*(vx_after-vx_before)} rise=1 targ v(vx) val={vx_before+0.9*(vx_after-vx_before)} rise=1
 let ix_step_pct = 100*(vx_after-vx_before)/vx_before
 let ix_overshoot_pct = 100*(vx_peak-vx_after)/(vx_after-vx_before)
 let vpb_overshoot_pct = 100*(vpb_dip-vpb_after)/(vpb_after-vpb_before)
-let vm_rise_ns = vm_rise_ns*1e9
-let vx_rise_ns = vx_rise_ns*1e9
+let vm_rise_ns = vm_rise_s*1e9
+let vx_rise_ns = vx_rise_s*1e9
 * settling: the last sample outside 1 % of the step, searched back from the end
 let band = 0.01*abs(vx_after-vx_before)
 let k = length(time)-1
