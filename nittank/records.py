@@ -13,16 +13,17 @@ MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$")
 
 
 def tune_sweep(header_text, netlist, folder, vdd, band=7, amp=4):
-    steps = int(round(vdd / 0.1))
-    points = {f"tune{index:02d}": (band, amp, round(index * 0.1, 3)) for index in range(steps + 1)}
+    tunes = [round(index * 0.1, 3) for index in range(int(vdd / 0.1 + 1e-9) + 1)]
+    if tunes[-1] < vdd - 1e-9:
+        tunes.append(vdd)
+    points = {f"tune{index:02d}": (band, amp, tune) for index, tune in enumerate(tunes)}
     found = trimbench.run_all(points, header_text, netlist, folder)
     previous = None
     for name, (_, _, tune) in points.items():
         frequency = found[name]["frequency"]
-        slope = "" if previous is None else f" kvco_mhz_per_v={(frequency - previous) / 0.1e6:.4g}"
+        slope = "" if previous is None else f" kvco_mhz_per_v={(frequency - previous[1]) / (tune - previous[0]) / 1e6:.4g}"
         print(f"tune: vtune_v={tune:.2f} f_ghz={frequency / 1e9:.5f} swing_pk_v={found[name]['swing']:.4f}{slope}")
-        previous = frequency
-    tunes = [tune for _, _, tune in points.values()]
+        previous = (tune, frequency)
     frequencies = [found[name]["frequency"] for name in points]
     inside = [index for index, tune in enumerate(tunes) if 0.3 - 1e-9 <= tune <= 1.5 + 1e-9]
     slopes = np.diff([frequencies[index] for index in inside]) / 0.1

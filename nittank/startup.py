@@ -46,6 +46,8 @@ def main(argv=None):
         time, values = post.transient(folder / f"{options.tag}.txt", 5)
         output, tank, current_p, current_n = values.T
         t90, final = waves.settling_time(time, output, ENABLE_AT, FINAL_WINDOW)
+        # growth between ten times the start and a third of the final swing, where the pair is still linear
+        tau = waves.growth_time_constant(time, output, 10 * abs(output[0]) + 1e-4, final / 3)
     except (sim.SimulationError, post.BenchError, waves.WaveError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -54,6 +56,7 @@ def main(argv=None):
     print(f"il_diff_t0_ua = {(current_p[0] + current_n[0]) / 2 * 1e6:.6g}")
     print(f"t90_ns = {t90 * 1e9:.6g}")
     print(f"swing_pk_v = {final:.6g}")
+    print(f"growth_tau_ns = {tau * 1e9:.6g}")
     return 0
 
 

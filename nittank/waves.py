@@ -109,3 +109,15 @@ def mean_over_cycles(time, signal, reference, start=None, stop=None):
         raise WaveError("fewer than three cycles to average over")
     grid = np.linspace(crossings[0], crossings[-1], 20 * len(crossings) + 1)
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / (grid[-1] - grid[0]))
+
+
+def growth_time_constant(time, signal, low, high):
+    """Exponential growth time constant of the cycle envelope while it rises from low to high volts."""
+    middles, peaks = envelope(time, signal)
+    inside = (peaks > low) & (peaks < high)
+    if inside.sum() < 4:
+        raise WaveError(f"fewer than four cycles between {low} and {high} V to fit the growth")
+    slope = np.polyfit(middles[inside], np.log(peaks[inside]), 1)[0]
+    if not slope > 0:
+        raise WaveError("the envelope does not grow")
+    return 1 / slope

@@ -79,3 +79,12 @@ def test_mean_over_whole_cycles():
     assert waves.mean_over_cycles(time, current, reference) == pytest.approx(5e-3, rel=1e-3)
     # a plain mean over a part cycle would be off
     assert abs(np.mean(current[time < 0.3e-9]) - 5e-3) > 0.5e-3
+
+
+def test_growth_time_constant_of_an_exponential_start():
+    time = np.arange(0, 100e-9, 2e-12)
+    envelope = np.minimum(1e-3 * np.exp(time / 3e-9), 0.8)
+    signal = envelope * np.sin(2 * np.pi * 2.4e9 * time)
+    assert waves.growth_time_constant(time, signal, 3e-3, 0.3) == pytest.approx(3e-9, rel=0.03)
+    with pytest.raises(waves.WaveError):
+        waves.growth_time_constant(time, signal, 0.9, 1.0)

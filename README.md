@@ -44,8 +44,9 @@ in blocks/nittank.spice.
 ## Results
 
 Every figure below is from the schematic blocks (no layout is drawn yet), made by the
-whole `signoff run signoff/nittank.toml` at the five corners of the specification. The
-worst corner is named. Phase noise is an estimate by Leeson's relation from .noise at the
+whole `signoff run signoff/nittank.toml` of `make test` at the five corners of the
+specification, on a clean clone. The worst corner is named. Each run leaves the same
+table in build/signoff/nittank/spec/table.md. Phase noise is an estimate by Leeson's relation from .noise at the
 balanced operating point and the tank's loaded Q, plus the varactor-bias FM term, because
 ngspice has no periodic noise analysis.
 
@@ -53,24 +54,25 @@ ngspice has no periodic noise analysis.
 |---|---|---|---|
 | tank_inductance | 1.95 to 2.05 nH | 2.000 nH (tt) | met, schematic |
 | tank_q | 9.5 to 10.5 | 10.04 (tt) | met, schematic |
-| function_typical_frequency | 2.1 to 2.7 GHz | 2.342 GHz (tt) | met, schematic |
-| function_typical_swing | at least 0.3 V | 0.816 V (tt) | met, schematic |
-| function_frequency | 2.1 to 2.7 GHz | 2.235 to 2.473 GHz | met, schematic |
-| function_swing | at least 0.3 V | 0.706 V (ss_hot) | met, schematic |
-| band_top | at least 2.7 GHz | 2.912 GHz (ss_cold) | met, schematic |
+| function_typical_frequency | 2.1 to 2.7 GHz | 2.288 GHz (tt) | met, schematic |
+| function_typical_swing | at least 0.3 V | 0.783 V (tt) | met, schematic |
+| function_frequency | 2.1 to 2.7 GHz | 2.183 (ss_cold) to 2.417 GHz | met, schematic |
+| function_swing | at least 0.3 V | 0.674 V (ss_hot) | met, schematic |
+| band_top | at least 2.7 GHz | 2.913 GHz (ss_cold) | met, schematic |
 | band_bottom | at most 2.1 GHz | 2.057 GHz (ff_hot) | met, schematic |
-| band_monotonic, with mismatch | at least 0 LSB | 0.998 LSB | met, schematic |
-| amplitude_monotonic, with mismatch | at least 0 LSB | 0.79 LSB | met, schematic |
-| tune_reach_low | at most 2.4 GHz | 2.356 GHz (tt) | met, schematic |
-| tune_reach_high | at least 2.4 GHz | 2.499 GHz (ff_cold) | met, schematic |
-| swing | 0.6 to 1.0 V | 0.686 V (ff_hot) to 0.856 V | met, schematic |
+| band_monotonic, with 10 mismatch samples | at least 0 LSB | 0.998 LSB (tt sample 5) | met, schematic |
+| amplitude_monotonic, with 10 mismatch samples | at least 0 LSB | 0.790 LSB (tt sample 4) | met, schematic |
+| tune_reach_low | at most 2.4 GHz | 2.374 GHz (tt) | met, schematic |
+| tune_reach_high | at least 2.4 GHz | 2.504 GHz (ff_cold) | met, schematic |
+| swing | 0.6 to 1.0 V | 0.665 (ss_hot) to 0.854 V | met, schematic |
 | supply_current | at most 12 mA | 7.11 mA (tt) | met, schematic |
 | phase_noise | at most -105 dBc/Hz | -122.7 dBc/Hz (tt), estimate | met, schematic |
-| phase_noise_stretch | at most -112 dBc/Hz | -119.6 dBc/Hz (ss_hot), estimate | met, schematic (stretch) |
-| tune_reach_low_stretch, high_stretch | 0.5 and 1.3 V | 2.364 and 2.440 GHz | met, schematic (stretch) |
-| startup_time | at most 200 ns | 14.5 ns (ss_cold) | met, schematic |
-| startup_every_corner | at most 400 ns | 15.3 ns (ss_hot) | met, schematic |
+| startup_time | at most 200 ns | 15.2 ns (ss_cold) | met, schematic |
+| startup_every_corner | at most 400 ns | 17.8 ns (ss_hot) | met, schematic |
 | bias_stability | at least 45 deg | 63.9 deg (ss_cold) | met, schematic |
+| phase_noise_stretch | at most -112 dBc/Hz | -119.1 dBc/Hz (ss_hot), estimate | met, schematic (stretch) |
+| tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.382 GHz (tt) | met, schematic (stretch) |
+| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.444 GHz (ff_cold) | met, schematic (stretch) |
 | model_agreement, logic, flow | | | not built yet |
 
 Rows that the specification states on extracted transistors are judged on the schematic
