@@ -25,7 +25,9 @@ circuit existed.
        res_high_po. The bias is 0.8 vdd rather than the planned 1.1 V, because the C-V
        curve moves with corner and at 1.1 V Kvco reached zero at vtune 1.5 V.
      - ``make varactor-cv`` (doc/runs/varactor_cv.txt), ``make tune-sweep``
-       (doc/runs/tune_sweep.txt), rows tune_reach_low and tune_reach_high
+       (doc/runs/tune_sweep.txt: Kvco over 0.3 to 1.5 V is at least 32.6, 31.2 and
+       37.4 MHz/V at tt, ss_cold and ff_hot; at ff_hot it turns negative above 1.8 V),
+       rows tune_reach_low and tune_reach_high
    * - R2
      - The 1 mV start-up imbalance rings away before the tail has gain, and an ``.ic`` on
        tp and tn without ``uic`` drives DC current through the spiral, a kick of about 8 mV.
@@ -34,8 +36,10 @@ circuit existed.
        while the bias stays settled. The startup bench takes the operating point with en
        low, then starts the transient with ``uic`` from that state plus 1 mV across tp and
        tn, so no inductor current flows at t = 0.
-     - startup bench (prints il_diff_t0_ua), ``make startup-pair``
-       (doc/runs/startup_pair.txt)
+     - startup bench (prints il_diff_t0_ua, 0.025 uA at 1 mV), ``make startup-pair``
+       (doc/runs/startup_pair.txt: at tt t90 is 11.72 ns at 1 mV and 14.29 ns at
+       0.1 mV, 2.57 ns apart against 2.70 ns for the 1.17 ns growth time constant
+       times ln 10)
    * - R3
      - Breaking the bias loop at the OTA output, a high-impedance node, overstates the loop
        gain about ninefold.
