@@ -61,15 +61,15 @@ def transient(path, columns):
     return data[:, 0], data[:, 1:]
 
 
-def oscillator_figures(path, start, stop, prefix=""):
+def oscillator_figures(path, start, stop):
     """Swing always; frequency only where the same window swings at least 0.3 V."""
     time, values = transient(path, 3)
     vdiff, isupply = values.T
     amplitude = waves.swing(time, vdiff, start, stop)
-    figures = {f"{prefix}swing_pk_v": amplitude}
+    figures = {"swing_pk_v": amplitude}
     if amplitude >= waves.MIN_SWING_V:
-        figures[f"{prefix}f_ghz"] = waves.frequency(time, vdiff, start, stop) / 1e9
-        figures[f"{prefix}idd_ma"] = -waves.mean_over_cycles(time, isupply, vdiff, start, stop) * 1e3
+        figures["f_ghz"] = waves.frequency(time, vdiff, start, stop) / 1e9
+        figures["idd_ma"] = -waves.mean_over_cycles(time, isupply, vdiff, start, stop) * 1e3
     return figures
 
 
@@ -80,8 +80,10 @@ def function(folder):
 def band(folder):
     figures = {}
     for code in (0, 15):
-        for name, value in oscillator_figures(Path(folder) / f"band_code{code}.txt", 30e-9, 40e-9).items():
-            figures[name.replace("_", f"_code{code}_", 1) if name.startswith("f_") else f"code{code}_{name}"] = value
+        found = oscillator_figures(Path(folder) / f"band_code{code}.txt", 30e-9, 40e-9)
+        if "f_ghz" in found:
+            figures[f"f_code{code}_ghz"] = found.pop("f_ghz")
+        figures.update({f"code{code}_{name}": value for name, value in found.items()})
     return figures
 
 

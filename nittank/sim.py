@@ -10,7 +10,6 @@ ROOT = Path(__file__).resolve().parent.parent
 UPPER_LEVELS = ("blocks/core.spice", "blocks/wires.spice", "blocks/nittank.spice")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to open|no such vector|Warning : IC on non-existent|Too (few|many) parameters", re.M)
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$", re.M)
 
 
 class SimulationError(RuntimeError):
@@ -78,6 +77,3 @@ def run(text, name, folder):
         raise SimulationError(f"ngspice failed on {path}: {reason}")
     return log
 
-
-def printed(log):
-    return {name.lower(): float(value) for name, value in VALUE.findall(log)}

@@ -1,7 +1,6 @@
 """Trim bench: trim a die at 27 C and 1.8 V, then measure it at the corner with the codes held."""
 
 import concurrent.futures
-import math
 import os
 import sys
 

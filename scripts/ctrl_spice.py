@@ -2,7 +2,6 @@
 """Write ctrl's synthesised netlist (Yosys JSON) as a SPICE subcircuit of sky130_fd_sc_hd cells."""
 
 import json
-import os
 import re
 import sys
 from pathlib import Path
