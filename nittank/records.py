@@ -19,16 +19,19 @@ def tune_sweep(header_text, netlist, folder, vdd, band=7, amp=4):
     points = {f"tune{index:02d}": (band, amp, tune) for index, tune in enumerate(tunes)}
     found = trimbench.run_all(points, header_text, netlist, folder)
     previous = None
+    inside = []  # slopes of the steps that lie within 0.3 to 1.5 V
     for name, (_, _, tune) in points.items():
         frequency = found[name]["frequency"]
-        slope = "" if previous is None else f" kvco_mhz_per_v={(frequency - previous[1]) / (tune - previous[0]) / 1e6:.4g}"
-        print(f"tune: vtune_v={tune:.2f} f_ghz={frequency / 1e9:.5f} swing_pk_v={found[name]['swing']:.4f}{slope}")
+        text = ""
+        if previous is not None:
+            slope = (frequency - previous[1]) / (tune - previous[0])
+            text = f" kvco_mhz_per_v={slope / 1e6:.4g}"
+            if previous[0] >= 0.3 - 1e-9 and tune <= 1.5 + 1e-9:
+                inside.append(slope)
+        print(f"tune: vtune_v={tune:.2f} f_ghz={frequency / 1e9:.5f} swing_pk_v={found[name]['swing']:.4f}{text}")
         previous = (tune, frequency)
-    frequencies = [found[name]["frequency"] for name in points]
-    inside = [index for index, tune in enumerate(tunes) if 0.3 - 1e-9 <= tune <= 1.5 + 1e-9]
-    slopes = np.diff([frequencies[index] for index in inside]) / 0.1
-    print(f"kvco_min_mhz_per_v = {slopes.min() / 1e6:.6g}")
-    print(f"kvco_max_mhz_per_v = {slopes.max() / 1e6:.6g}")
+    print(f"kvco_min_mhz_per_v = {min(inside) / 1e6:.6g}")
+    print(f"kvco_max_mhz_per_v = {max(inside) / 1e6:.6g}")
 
 
 def subcircuits(text):
