@@ -1,12 +1,15 @@
 # Nittank build, tests and recorded runs
 
 PYTHON ?= python3
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/nittank.toml
+CORE_CONFIG := signoff/core.toml
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress clean
+.PHONY: all setup build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch clean
 
 all: build
 
@@ -14,7 +17,21 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-build: build/ctrl/ctrl.spice
+build: build/ctrl/ctrl.spice build/layout/core.gds build/extracted/core_merged.spice
+
+# the drawn core; magic runs from the root and writes build/layout/core.gds
+build/layout/core.gds: layout/core.tcl
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
+	test -s $@
+
+# the extracted core with each transistor's fingers merged, which the whole-circuit benches simulate
+build/extracted/core_merged.spice: build/layout/core.gds blocks/core.spice blocks/pair.spice blocks/varactor.spice blocks/bank.spice scripts/merge_fingers.py
+	$(SIGNOFF) extract $(CORE_CONFIG) core
+	$(PYTHON) scripts/merge_fingers.py build/extracted/core.spice $@
+
+# the layout picture of the README, from the built GDS
+doc/core_layout.png: build/layout/core.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $@
 
 build/ctrl/ctrl.json: rtl/ctrl.sv scripts/ctrl_synth.tcl
 	mkdir -p build/ctrl
@@ -38,12 +55,13 @@ pytest:
 
 signoff: build
 	$(SIGNOFF) run $(CONFIG)
+	$(SIGNOFF) run $(CORE_CONFIG)
 
 pending:
 	@cat signoff/pending
 
 # recorded runs, too long for CI; each writes its result, failures too, under doc/runs
-records: varactor-cv tune-sweep startup-pair bias-step stress
+records: varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch
 
 varactor-cv: build
 	$(PYTHON) scripts/record.py varactor-cv
@@ -59,6 +77,15 @@ bias-step: build
 
 stress: build
 	$(PYTHON) scripts/record.py stress
+
+settle: build
+	$(PYTHON) scripts/record.py settle
+
+crossings: build
+	$(PYTHON) scripts/record.py crossings
+
+trim-mismatch: build
+	$(PYTHON) scripts/record.py trim-mismatch
 
 clean:
 	rm -rf build

@@ -3,14 +3,14 @@
 .include ../blocks/nittank.spice
 
 * Each code gets its own copy of the circuit and its own supply, reference and tune source.
-* Digital inputs through 1 kOhm with 100 ps edges; the enable rises at 1 ns.
+* Digital inputs through 1 kOhm. The enable is high in the operating point, as in the function bench.
 vsupply0 supply0 0 {vdd}
 rsupply0 supply0 vdd0 0.1
 iref0 0 iref0 50u
 rref0 iref0 0 1meg
 vtune0 tune0 0 {vdd/2}
 rtune0 tune0 vtune0 10k
-ven0 en_drive0 0 pwl(0 0 1n 0 1.1n {vdd})
+ven0 en_drive0 0 {vdd}
 ren0 en_drive0 en0 1k
 vlow0 low0 0 0
 vhigh0 high0 0 {vdd}
@@ -27,7 +27,7 @@ iref15 0 iref15 50u
 rref15 iref15 0 1meg
 vtune15 tune15 0 {vdd/2}
 rtune15 tune15 vtune15 10k
-ven15 en_drive15 0 pwl(0 0 1n 0 1.1n {vdd})
+ven15 en_drive15 0 {vdd}
 ren15 en_drive15 en15 1k
 vlow15 low15 0 0
 vhigh15 high15 0 {vdd}

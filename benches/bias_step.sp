@@ -1,6 +1,7 @@
 Nittank bias loop closed, response to a 10 % iref step
 .include ../blocks/bias.spice
 .include ../blocks/dac.spice
+.include ../blocks/tail.spice
 
 .param vdd=1.8
 
@@ -13,16 +14,16 @@ riref iref 0 1meg
 * loop closed as at the top level
 xdut vdd 0 iref vpb vnb icas vvar vx vx bias
 
-* the DAC as the load on vpb, all bits on, its output at the tail mirror input
-vdacd idac 0 {vdd-0.9}
+* the DAC as the load on vpb, all bits on
 xload idac vpb vdd vdd vdd 0 0 0 vdd 0 dac
 
 * routing estimates of blocks/wires.spice on vpb and vx
 cwire_vpb vpb 0 40f
 cwire_vx vx 0 5f
 
-* tail cascode-bias diode on icas
-xcasdiode icas icas 0 0 sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the tail block on idac and icas, enabled, its output at the pair's common source
+xtail tail idac icas vdd 0 vdd 0 tail
+vtail tail 0 {vdd-0.8}
 
 .control
 set num_threads=1

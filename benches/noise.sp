@@ -4,7 +4,7 @@
 .include ../blocks/nittank.spice
 
 * The trim command flattens xdut into this deck, so the tank nodes tp and tn and the
-* varactor gates xcore.xvaractor.gp and gn are nodes of the deck itself.
+* varactor gates xcore.xvaractor_gp and gn (net names of the extracted core) are nodes of the deck itself.
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
@@ -37,5 +37,5 @@ vshort short tn 0
 hsense sense 0 vshort 1
 
 * common mode of the varactor gates, which moves both capacitances the same way
-ecm1 cm_half 0 xcore.xvaractor.gp 0 0.5
-ecm2 gate_cm cm_half xcore.xvaractor.gn 0 0.5
+ecm1 cm_half 0 xcore.xvaractor_gp 0 0.5
+ecm2 gate_cm cm_half xcore.xvaractor_gn 0 0.5

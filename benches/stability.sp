@@ -1,6 +1,7 @@
 Nittank bias loop gain, broken at the OTA feedback gate
 .include ../blocks/bias.spice
 .include ../blocks/dac.spice
+.include ../blocks/tail.spice
 
 .param vdd=1.8
 
@@ -22,16 +23,16 @@ vdrive drive 0 dc 0 ac 1
 vreplica rep 0 {vdd-0.6}
 xreplica rep vx rep rep sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
-* the DAC as the load on vpb, all bits on, its output at the tail mirror input
-vdacd idac 0 {vdd-0.9}
+* the DAC as the load on vpb, all bits on
 xload idac vpb vdd vdd vdd 0 0 0 vdd 0 dac
 
 * routing estimates of blocks/wires.spice on vpb and vx
 cwire_vpb vpb 0 40f
 cwire_vx vx 0 5f
 
-* tail cascode-bias diode on icas
-xcasdiode icas icas 0 0 sky130_fd_pr__nfet_01v8 w=1 l=5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the tail block on idac and icas, enabled, its output at the pair's common source
+xtail tail idac icas vdd 0 vdd 0 tail
+vtail tail 0 {vdd-0.8}
 
 .control
 set num_threads=1

@@ -10,8 +10,8 @@ rref iref 0 1meg
 vtune tune_drive 0 {tune}
 rtune tune_drive vtune 10k
 
-* enable at 1 ns; codes through 1 kOhm
-ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
+* enable high in the operating point, as in the function bench; codes through 1 kOhm
+ven en_drive 0 {vdd}
 ren en_drive en 1k
 vband0 band0_drive 0 {b0*vdd}
 rband0 band0_drive band0 1k

@@ -54,24 +54,24 @@ xr_p0 vx vss vss sky130_fd_pr__res_high_po w=2 l=22
 * The varactor's C-V curve needs its gates near 1.3 V at ss_cold and 1.4 to 1.6 V at
 * ff_hot, which a fixed reference cannot give within 0.17 V of a 1.62 V supply. Equal
 * segments keep the ratio free of the head resistance and the poly corner.
-xr_v1 vdd gen vss sky130_fd_pr__res_high_po w=0.35 l=270
-xr_v2 gen g2 vss sky130_fd_pr__res_high_po w=0.35 l=270
-xr_v3 g2 g3 vss sky130_fd_pr__res_high_po w=0.35 l=270
-xr_v4 g3 g4 vss sky130_fd_pr__res_high_po w=0.35 l=270
-xr_v5 g4 vss vss sky130_fd_pr__res_high_po w=0.35 l=270
+xr_v1 vdd gen vss sky130_fd_pr__res_high_po_0p35 l=270
+xr_v2 gen g2 vss sky130_fd_pr__res_high_po_0p35 l=270
+xr_v3 g2 g3 vss sky130_fd_pr__res_high_po_0p35 l=270
+xr_v4 g3 g4 vss sky130_fd_pr__res_high_po_0p35 l=270
+xr_v5 g4 vss vss sky130_fd_pr__res_high_po_0p35 l=270
 xc_gen gen vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * vvar filter, 2 MOhm into 3.6 pF
 * One pole is not enough: with all 5.4 pF on the generator node its noise is still
 * 46 nV/rtHz at 1 MHz, and the varactor turns common-mode noise on vvar into FM noise.
-xr_f1 gen f1 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_f2 f1 f2 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_f3 f2 f3 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_f4 f3 f4 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_f5 f4 f5 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_f6 f5 f6 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_f7 f6 f7 vss sky130_fd_pr__res_high_po w=0.35 l=250
-xr_f8 f7 vvar vss sky130_fd_pr__res_high_po w=0.35 l=250
+xr_f1 gen f1 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_f2 f1 f2 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_f3 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_f4 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_f5 f4 f5 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_f6 f5 f6 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_f7 f6 f7 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_f8 f7 vvar vss sky130_fd_pr__res_high_po_0p35 l=250
 xc_var1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc_var2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bias

@@ -21,8 +21,7 @@ xtank tp tn vdd vss tank
 xcore tp tn tail vtune vvar sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd vss core
 xbuffer tp tn outp outn vnb tail_en vdd vss buffer
 
-xwcore tp tn tail vss wires_core
-xwtail idac icas vss wires_tail
+xwtail tail idac icas vss wires_tail
 xwdac vpb vss wires_dac
 xwbias vnb vvar vx vss wires_bias
 xwbuffer tp tn outp outn vss wires_buffer

@@ -4,7 +4,7 @@
 * mirror reference and its gate filter
 * The filter corner sits near 100 kHz, so reference noise at the 1 MHz offset is cut.
 xref idac idac vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xrf idac vg vss sky130_fd_pr__res_high_po w=0.35 l=100
+xrf idac vg vss sky130_fd_pr__res_high_po_0p35 l=100
 * gate capacitor, about 3.4 pF of thin oxide
 xcg vss vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcg2 vss vg vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58

@@ -9,14 +9,14 @@
 
 * coupling, 7.3 pF a side: 4.3x the varactor's 1.69 pF peak, so 0.81 to 0.94
 * of the tank swing reaches the gate
-xcp0 gp tp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp1 gp tp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp2 gp tp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp3 gp tp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn0 gn tn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn1 gn tn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn2 gn tn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn3 gn tn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp0 tp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp1 tp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp2 tp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcp3 tp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn0 tn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn1 tn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn2 tn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xcn3 tn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * varactors, 78 units of 5/0.5 a side for 0.31 pF/V differential at mid-rail
 * with 0.46 V of swing
@@ -30,20 +30,20 @@ xmn vtune gn vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=78 ad=1.45 as=
 * 1.2 MOhm rather than the minimum 0.5 MOhm keeps the FM noise below
 * -128 dBc/Hz at 1 MHz where Kvco peaks, not just at mid-rail. The segments
 * keep the resistor's body capacitance off the gate node.
-xrp0 gp rp1 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrp1 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrp2 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrp3 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrp4 rp4 rp5 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrp5 rp5 rp6 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrp6 rp6 rp7 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrp7 rp7 vvar vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrn0 gn rn1 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrn1 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrn2 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrn3 rn3 rn4 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrn4 rn4 rn5 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrn5 rn5 rn6 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrn6 rn6 rn7 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrn7 rn7 vvar vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrp0 gp rp1 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrp1 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrp2 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrp3 rp3 rp4 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrp4 rp4 rp5 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrp5 rp5 rp6 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrp6 rp6 rp7 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrp7 rp7 vvar vss sky130_fd_pr__res_high_po_0p35 l=150
+xrn0 gn rn1 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrn1 rn1 rn2 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrn2 rn2 rn3 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrn3 rn3 rn4 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrn4 rn4 rn5 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrn5 rn5 rn6 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrn6 rn6 rn7 vss sky130_fd_pr__res_high_po_0p35 l=150
+xrn7 rn7 vvar vss sky130_fd_pr__res_high_po_0p35 l=150
 .ends varactor

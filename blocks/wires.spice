@@ -3,17 +3,12 @@
 * These capacitors stand for routing that is not drawn yet. They are estimates
 * from the floorplan's wire lengths (about 0.1 fF/um on met4 and met5 over
 * substrate), not devices, and go away block by block as layout is extracted.
+* The core is drawn: the tank buses and the pair's tail strap are in its
+* extracted netlist.
 
-* tank nodes from the spiral's ports to the core, 2 x 150 um of wide met5
-.subckt wires_core tp tn tail vss
-ctp tp vss 20f
-ctn tn vss 20f
-ctpn tp tn 5f
-ctail tail vss 60f
-.ends wires_core
-
-* tail mirror to the pair's common source, and its reference
-.subckt wires_tail idac icas vss
+* tail mirror to the core's tail port, and the mirror's reference
+.subckt wires_tail tail idac icas vss
+ctail tail vss 40f
 cidac idac vss 20f
 cicas icas vss 10f
 .ends wires_tail

@@ -38,6 +38,17 @@ def read_network(path):
     return network
 
 
+def positive_frequencies(network):
+    """The network without a point at 0 Hz, where L and Q are not defined."""
+    keep = network.f > 0
+    if keep.all():
+        return network
+    if keep.sum() < 3:
+        raise ExtractionError("fewer than three points above 0 Hz")
+    frequency = skrf.Frequency.from_f(network.f[keep], unit="hz")
+    return skrf.Network(frequency=frequency, s=network.s[keep], z0=network.z0[keep])
+
+
 def check_reciprocal(z, tolerance=1e-3):
     """A passive spiral gives Z12 = Z21; anything else is a wrong port order or a broken file."""
     scale = np.maximum(np.abs(z[:, 0, 1]), np.abs(z[:, 0, 0]) * 1e-6)
@@ -73,15 +84,20 @@ def interpolate(frequency, values, at):
 
 
 def extract(network, at_hz):
+    network = positive_frequencies(network)
     frequency = network.f
     z = network.z
-    check_reciprocal(z)
     omega = 2 * np.pi * frequency
     zdiff = differential_impedance(z)
     zsingle = single_ended_impedance(z)
     l_diff = zdiff.imag / omega
     q_diff = zdiff.imag / zdiff.real
     srf = first_zero_crossing(frequency, l_diff)
+
+    # Reciprocity is judged where the figures come from, up to the self-resonance and never short of
+    # the extraction frequency. Measured coils drift from Z12 = Z21 only beyond resonance.
+    judged = frequency <= max(srf, at_hz) if math.isfinite(srf) else np.full(len(frequency), True)
+    check_reciprocal(z[judged])
     srf_q = first_zero_crossing(frequency, q_diff)
     if math.isnan(srf) != math.isnan(srf_q) or not math.isnan(srf) and abs(srf - srf_q) > 0.02 * srf:
         raise ExtractionError(f"L and Q cross zero apart ({srf / 1e9:.4g} and {srf_q / 1e9:.4g} GHz): the resistance changes sign")

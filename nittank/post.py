@@ -112,7 +112,15 @@ def dac(folder):
     }
 
 
-BENCHES = {"tank": tank, "function": function, "band": band, "bank": bank, "dac": dac}
+def core_band(folder):
+    figures = oscillator_figures(Path(folder) / "core_band.txt", 30e-9, 40e-9)
+    if "f_ghz" in figures:
+        figures["f_code0_ghz"] = figures.pop("f_ghz")
+    figures["tank_swing_pk_v"] = figures.pop("swing_pk_v")
+    return figures
+
+
+BENCHES = {"tank": tank, "function": function, "band": band, "bank": bank, "dac": dac, "core_band": core_band}
 
 
 def main(argv=None):

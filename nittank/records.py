@@ -1,13 +1,14 @@
-"""Command benches for the recorded runs: frequency against tune voltage, and thin-oxide stress."""
+"""Command benches for the recorded runs: frequency against tune voltage, and gate-oxide stress."""
 
 import argparse
+import concurrent.futures
 import os
 import re
 import sys
 
 import numpy as np
 
-from . import post, sim, trimbench, waves
+from . import post, sim, trim, trimbench, waves
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$")
 
@@ -58,52 +59,139 @@ def devices(library, name, nodes, path):
             yield from devices(library, model.lower(), connections, f"{path}.{instance}")
 
 
-def stress(header_text, netlist, folder, vdd):
+# blocks whose devices see the tank nodes or their bias; the others see only the rails
+JUDGED = ("xdut.xcore.", "xdut.xtail.", "xdut.xbuffer.")
+
+
+def oxide_peak(waves_by_node, drain, gate, source, body):
+    """Peak voltage across the gate oxide, and what it is.
+
+    With the channel formed the oxide sees the gate against source and drain, never the body. The
+    varactor (source, drain and body tied) sees the gate against the well.
+    """
+    if drain == source == body:
+        return float(np.max(np.abs(waves_by_node[gate] - waves_by_node[body]))), "vgb"
+    vgs = float(np.max(np.abs(waves_by_node[gate] - waves_by_node[source])))
+    vgd = float(np.max(np.abs(waves_by_node[gate] - waves_by_node[drain])))
+    return (vgs, "vgs") if vgs >= vgd else (vgd, "vgd")
+
+
+def stress_run(name, header_text, netlist, folder, found, band, amp, tune):
+    """Largest oxide voltage among the judged devices and among the rail-only ones, for one run."""
+    nodes = sorted({node for _, _, connections in found for node in connections if node != "0"})
+    text = sim.deck("trim.sp", header_text, netlist, [
+        (r"^\.param b0=.*$", f".param {trimbench.parameters(band, amp, tune)}"),
+        (r"^\.save .*$", ".save " + " ".join(f"v({node})" for node in nodes)),
+        (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes)),
+    ])
+    sim.run(text, name, folder)
+    data = post.read_table(folder / f"{name}.txt", len(nodes) + 1)
+    keep = data[:, 0] >= trimbench.WINDOW[0]
+    wave = {node: data[keep, index + 1] for index, node in enumerate(nodes)}
+    wave["0"] = np.zeros(keep.sum())
+    worst = {"judged": (0.0, "", ""), "rails": (0.0, "", "")}
+    for instance, model, connections in found:
+        peak, kind = oxide_peak(wave, *connections)
+        group = "judged" if instance.startswith(JUDGED) else "rails"
+        if peak > worst[group][0]:
+            worst[group] = (peak, instance, kind)
+    return worst
+
+
+def stress(header, netlist, folder, vdd):
     library = subcircuits(netlist.read_text() + "\n" + sim.upper_levels())
     deck_nodes = "vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn".split()
     every = list(devices(library, "nittank", deck_nodes, "xdut"))
     # ngspice cannot save the standard cells' inner nodes (a_27_47#); those gates run between the rails
     found = [device for device in every if not any("#" in node for node in device[2])]
-    print(f"devices_skipped = {len(every) - len(found)}")
-    nodes = sorted({node for _, _, connections in found for node in connections if node != "0"})
     print(f"devices = {len(found)}")
-    for tune in (0.0, vdd):
-        name = f"stress_vt{tune:.2f}".replace(".", "v")
-        text = sim.deck("trim.sp", header_text, netlist, [
-            (r"^\.param b0=.*$", f".param {trimbench.parameters(0, 7, tune)}"),
-            (r"^\.save .*$", ".save " + " ".join(f"v({node})" for node in nodes)),
-            (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes)),
-        ])
-        sim.run(text, name, folder)
-        data = post.read_table(folder / f"{name}.txt", len(nodes) + 1)
-        keep = data[:, 0] >= trimbench.WINDOW[0]
-        wave = {node: data[keep, index + 1] for index, node in enumerate(nodes)}
-        wave["0"] = np.zeros(keep.sum())
-        worst = {}
-        for instance, model, (drain, gate, source, body) in found:
-            pairs = {"gate-source": (gate, source), "gate-drain": (gate, drain), "gate-body": (gate, body),
-                     "drain-body": (drain, body), "source-body": (source, body), "drain-source": (drain, source)}
-            for kind, (a, b) in pairs.items():
-                peak = float(np.max(np.abs(wave[a] - wave[b])))
-                if peak > worst.get(kind, (0, ""))[0]:
-                    worst[kind] = (peak, instance)
-        for kind, (peak, instance) in worst.items():
-            print(f"stress: vtune_v={tune:.2f} {kind} peak_v={peak:.4f} at {instance}")
-        print(f"peak_{name}_v = {max(peak for peak, _ in worst.values()):.6g}")
+    print(f"devices_skipped = {len(every) - len(found)}")
+
+    band, amp = trimbench.trim_die(header, netlist, folder)
+    print(f"band_code = {band}")
+    print(f"amp_code = {amp}")
+    at_corner = sim.header_at(header)
+    cases = {f"trimmed_vt{tune:.2f}": (band, amp, tune) for tune in (0.3, vdd / 2, vdd)}
+    cases.update({f"amp7_band{code}_vt{tune:.2f}": (code, 7, tune) for code in (band, 0) for tune in (0.3, vdd)})
+    peaks = {}
+    for case, (case_band, case_amp, tune) in cases.items():
+        worst = stress_run(f"stress_{case}".replace(".", "v"), at_corner, netlist, folder, found, case_band, case_amp, tune)
+        for group, (peak, instance, kind) in worst.items():
+            print(f"stress: case={case} band={case_band} amp={case_amp} vtune_v={tune:.2f} {group} "
+                  f"peak_v={peak:.4f} {kind} at {instance}")
+        peaks[case] = worst
+    print(f"oxide_trimmed_v = {max(peaks[case]['judged'][0] for case in cases if case.startswith('trimmed')):.6g}")
+    print(f"oxide_amp7_v = {max(peaks[case]['judged'][0] for case in cases if case.startswith('amp7')):.6g}")
+    print(f"oxide_rails_v = {max(worst['rails'][0] for worst in peaks.values()):.6g}")
+
+
+SETTLE_STOP = 3e-6
+FINAL_WINDOW = 100e-9
+BENCH_WINDOWS = {"trim": trimbench.WINDOW, "function": (30e-9, 40e-9)}
+
+
+def long_run(name, header_text, netlist, folder, band, amp, tune, enable_step):
+    replacements = [
+        (r"^\.param b0=.*$", f".param {trimbench.parameters(band, amp, tune)}"),
+        (r"^\.save .*$", ".save v(outp) v(outn)"),
+        (r"^\.tran .*$", f".tran 4p {SETTLE_STOP:g} 0 4p"),
+        (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt v(outp)-v(outn)"),
+    ]
+    if enable_step:
+        replacements.append((r"^ven en_drive 0 .*$", "ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})"))
+    sim.run(sim.deck("trim.sp", header_text, netlist, replacements), name, folder)
+    return post.transient(folder / f"{name}.txt", 2)
+
+
+def settle(header, netlist, folder, vdd):
+    """The trimmed die for 3 us, enabled in the operating point as the benches run it, and from an enable step."""
+    band, amp = trimbench.trim_die(header, netlist, folder)
+    print(f"band_code = {band}")
+    print(f"amp_code = {amp}")
+    at_corner = sim.header_at(header)
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        runs = {step: pool.submit(long_run, f"settle_{'step' if step else 'enabled'}", at_corner, netlist, folder,
+                                  band, amp, vdd / 2, step) for step in (False, True)}
+        runs = {step: future.result() for step, future in runs.items()}
+
+    time, (output,) = runs[False][0], runs[False][1].T
+    final_swing = waves.swing(time, output, SETTLE_STOP - FINAL_WINDOW, SETTLE_STOP)
+    final_frequency = waves.frequency(time, output, SETTLE_STOP - FINAL_WINDOW, SETTLE_STOP)
+    print(f"settled_swing_pk_v = {final_swing:.6g}")
+    print(f"settled_f_ghz = {final_frequency / 1e9:.7g}")
+    for bench, window in BENCH_WINDOWS.items():
+        frequency, swing = waves.live_frequency(time, output, *window)
+        print(f"{bench}_window_swing_error_pct = {100 * (swing / final_swing - 1):.4g}")
+        print(f"{bench}_window_f_error_pct = {100 * (frequency / final_frequency - 1):.4g}")
+
+    # from the enable step, against its own settled values
+    time, (output,) = runs[True][0], runs[True][1].T
+    final_swing = waves.swing(time, output, SETTLE_STOP - FINAL_WINDOW, SETTLE_STOP)
+    final_frequency = waves.frequency(time, output, SETTLE_STOP - FINAL_WINDOW, SETTLE_STOP)
+    middles, peaks = waves.envelope(time, output)
+    centres, frequencies = waves.cycle_frequency(time, output)
+    enable_at = 1e-9
+    print(f"step_settled_swing_pk_v = {final_swing:.6g}")
+    print(f"step_swing_at_30ns_pk_v = {waves.swing(time, output, 20e-9, 30e-9):.6g}")
+    print(f"settle_swing_1pct_ns = {(waves.settled_after(middles, peaks, final_swing, 0.01) - enable_at) * 1e9:.5g}")
+    print(f"settle_f_1pct_ns = {(waves.settled_after(centres, frequencies, final_frequency, 0.01) - enable_at) * 1e9:.5g}")
+    print(f"settle_f_0p05pct_ns = {(waves.settled_after(centres, frequencies, final_frequency, 5e-4) - enable_at) * 1e9:.5g}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["tune-sweep", "stress"])
+    parser.add_argument("record", choices=["tune-sweep", "stress", "settle"])
     options = parser.parse_args(argv)
     header, netlist, folder = sim.environment_paths()
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         if options.record == "tune-sweep":
             tune_sweep(sim.header_at(header), netlist, folder, vdd)
+        elif options.record == "stress":
+            stress(header, netlist, folder, vdd)
         else:
-            stress(sim.header_at(header), netlist, folder, vdd)
-    except (sim.SimulationError, post.BenchError, waves.WaveError) as error:
+            settle(header, netlist, folder, vdd)
+    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

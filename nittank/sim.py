@@ -7,7 +7,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 # Levels above the listed cells; sign-off supplies the cells themselves in $SIGNOFF_NETLIST.
-UPPER_LEVELS = ("blocks/core.spice", "blocks/wires.spice", "blocks/nittank.spice")
+UPPER_LEVELS = ("blocks/wires.spice", "blocks/nittank.spice")
 ERROR = re.compile(r"^\s*(Error|ERROR|Fatal|error:)|Timestep too small|simulation\(s\) aborted|"
                    r"Unable to open|no such vector|Warning : IC on non-existent|Too (few|many) parameters", re.M)
 

@@ -42,22 +42,27 @@ def run_all(points, header_text, netlist, folder):
         return {name: future.result() for name, future in futures.items()}
 
 
+def trim_die(header, netlist, folder):
+    """Band and amplitude codes of this die from the tester's four measurements at 27 C and 1.8 V."""
+    at_trim = sim.header_at(header, TRIM_TEMPERATURE, TRIM_VDD)
+
+    # band code from two tester frequencies
+    probes = {f"trim_band{code}": (code, 4, trim.TUNE_POINT_V) for code in trim.BAND_PROBES}
+    found = run_all(probes, at_trim, netlist, folder)
+    band = trim.band_code([(code, found[f"trim_band{code}"]["frequency"]) for code in trim.BAND_PROBES])
+
+    # amplitude code from two tester swings at that band code
+    probes = {f"trim_amp{code}": (band, code, trim.TUNE_POINT_V) for code in trim.AMPLITUDE_PROBES}
+    found = run_all(probes, at_trim, netlist, folder)
+    return band, trim.amplitude_code([(code, found[f"trim_amp{code}"]["swing"]) for code in trim.AMPLITUDE_PROBES])
+
+
 def main():
     header, netlist, folder = sim.environment_paths()
     try:
         vdd = float(os.environ["SIGNOFF_VDD"])
-        at_trim = sim.header_at(header, TRIM_TEMPERATURE, TRIM_VDD)
+        band, amp = trim_die(header, netlist, folder)
         at_corner = sim.header_at(header)
-
-        # band code from two tester frequencies
-        probes = {f"trim_band{code}": (code, 4, TRIM_VDD / 2) for code in trim.BAND_PROBES}
-        found = run_all(probes, at_trim, netlist, folder)
-        band = trim.band_code([(code, found[f"trim_band{code}"]["frequency"]) for code in trim.BAND_PROBES])
-
-        # amplitude code from two tester swings at that band code
-        probes = {f"trim_amp{code}": (band, code, TRIM_VDD / 2) for code in trim.AMPLITUDE_PROBES}
-        found = run_all(probes, at_trim, netlist, folder)
-        amp = trim.amplitude_code([(code, found[f"trim_amp{code}"]["swing"]) for code in trim.AMPLITUDE_PROBES])
 
         # the die at the corner with its codes held
         points = {name: (band, amp, tune) for name, tune in TUNE_POINTS.items()}
@@ -75,6 +80,9 @@ def main():
     for name in TUNE_POINTS:
         print(f"{name} = {found[name]['frequency'] / 1e9:.6g}")
     print(f"f_mid_ghz = {mid['frequency'] / 1e9:.6g}")
+    # distance from each tune end to the target, positive where the end reaches past it
+    print(f"reach_low_mhz = {(trim.TARGET_FREQUENCY_HZ - found['f_vt0v3_ghz']['frequency']) / 1e6:.6g}")
+    print(f"reach_high_mhz = {(found['f_vt1v5_ghz']['frequency'] - trim.TARGET_FREQUENCY_HZ) / 1e6:.6g}")
     print(f"swing_pk_v = {mid['swing']:.6g}")
     print(f"tank_swing_pk_v = {mid['tank_swing']:.6g}")
     print(f"idd_ma = {mid['supply_current'] * 1e3:.6g}")

@@ -121,3 +121,24 @@ def growth_time_constant(time, signal, low, high):
     if not slope > 0:
         raise WaveError("the envelope does not grow")
     return 1 / slope
+
+
+def cycle_frequency(time, signal, cycles=10):
+    """Frequency over each run of the given number of cycles, at the run's middle."""
+    crossings = rising_crossings(time, signal - np.mean(signal))
+    if len(crossings) <= cycles:
+        raise WaveError(f"fewer than {cycles + 1} rising crossings")
+    starts, stops = crossings[:-cycles], crossings[cycles:]
+    return (starts + stops) / 2, cycles / (stops - starts)
+
+
+def settled_after(time, values, final, tolerance):
+    """Time after which values stay within tolerance (a share) of final: the last time outside it."""
+    if len(values) == 0:
+        raise WaveError("no values to judge")
+    outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
+    if len(outside) == 0:
+        return time[0]
+    if outside[-1] == len(values) - 1:
+        raise WaveError(f"still outside {tolerance:.2%} of the final value at the end")
+    return time[outside[-1] + 1]

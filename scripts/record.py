@@ -1,23 +1,35 @@
 #!/usr/bin/env python3
 """Run one recorded run through signoff sim and write its result, failures too, to doc/runs/NAME.txt."""
 
+import concurrent.futures
 import subprocess
 import sys
 from pathlib import Path
 
 CONFIG = "signoff/nittank.toml"
+CROSSINGS = ["ff_hot_1v62", "ss_cold_1v98", "ss_cold_rc_low", "ss_hot_rc_low", "ff_cold_rc_high", "ff_hot_rc_high"]
 RECORDS = {
     "varactor-cv": ("varactor_cv", ["varactor_cv"], ["tt", "ss_cold", "ff_hot"], ("pair:", "bare:")),
     "tune-sweep": ("tune_sweep", ["tune_sweep"], ["tt", "ss_cold", "ff_hot"], ("tune:",)),
     "startup-pair": ("startup_pair", ["startup", "startup_small"], ["tt", "ss_cold"], ()),
     "bias-step": ("bias_step", ["bias_step"], ["tt", "ss_cold", "ff_hot"], ()),
-    "stress": ("stress", ["stress"], ["ff_cold"], ("stress:",)),
+    "stress": ("stress", ["stress"], ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], ("stress:",)),
+    "settle": ("settle", ["settle"], ["ss_hot", "ff_cold"], ()),
+    "crossings": ("crossings", ["tank", "varactor_cv", "bank", "dac", "stability", "function", "startup"], CROSSINGS, ()),
+    "trim-mismatch": ("trim_mismatch", ["trim"], ["tt"], ()),
 }
 
 
-def run(bench, corner):
+# the crossings and the trim's mismatch samples live in a configuration that CI does not run
+CONFIGS = {"crossings": "scripts/records.toml", "trim-mismatch": "scripts/records.toml"}
+OPTIONS = {"trim-mismatch": ["--samples", "10"]}
+WORKERS = 4
+
+
+def run(name, bench, corner):
     out = Path("build/record") / f"{bench}_{corner}"
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--out", str(out)]
+    command = ["signoff", "sim", CONFIGS.get(name, CONFIG), bench, "--corner", corner, "--out", str(out), "-j", "1"]
+    command += OPTIONS.get(name, [])
     done = subprocess.run(command, capture_output=True, text=True)
     logs = sorted(out.glob(f"spec/{bench}/{corner}/*.log"))
     return " ".join(command), done.returncode, done.stdout + done.stderr, logs
@@ -25,19 +37,21 @@ def run(bench, corner):
 
 def main(name):
     target, benches, corners, prefixes = RECORDS[name]
-    lines = [f"Recorded run {name}, made by `make {name}` (scripts/record.py) on the schematic blocks.", ""]
+    lines = [f"Recorded run {name}, made by `make {name}` (scripts/record.py).", ""]
+    cases = [(bench, corner) for bench in benches for corner in corners]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results = [pool.submit(run, name, bench, corner) for bench, corner in cases]
     failed = False
-    for bench in benches:
-        for corner in corners:
-            command, code, printed, logs = run(bench, corner)
-            failed |= code != 0
-            lines += [f"## {bench} at {corner}", "", f"    {command}", f"    exit code {code}", ""]
-            lines += ["    " + line for line in printed.strip().splitlines()]
-            table = [line.strip() for log in logs for line in log.read_text(errors="replace").splitlines()
-                     if prefixes and line.strip().startswith(prefixes)]
-            if table:
-                lines += [""] + ["    " + line for line in table]
-            lines.append("")
+    for (bench, corner), result in zip(cases, results):
+        command, code, printed, logs = result.result()
+        failed |= code != 0
+        lines += [f"## {bench} at {corner}", "", f"    {command}", f"    exit code {code}", ""]
+        lines += ["    " + line for line in printed.strip().splitlines()]
+        table = [line.strip() for log in logs for line in log.read_text(errors="replace").splitlines()
+                 if prefixes and line.strip().startswith(prefixes)]
+        if table:
+            lines += [""] + ["    " + line for line in table]
+        lines.append("")
     Path("doc/runs").mkdir(parents=True, exist_ok=True)
     Path(f"doc/runs/{target}.txt").write_text("\n".join(lines) + "\n")
     print(f"record: doc/runs/{target}.txt written" + (" (a run failed; see the file)" if failed else ""))

@@ -1,3 +1,5 @@
+import warnings
+
 import numpy as np
 import pytest
 import skrf
@@ -96,3 +98,49 @@ def test_broken_touchstone_is_refused(name):
 def test_missing_touchstone_is_refused(tmp_path):
     with pytest.raises(inductor.ExtractionError, match="no such"):
         inductor.read_network(tmp_path / "absent.s2p")
+
+
+def test_measured_like_coil_passes_below_resonance():
+    # Z21 off Z12 by up to 4.5e-4 below resonance and 2.6e-3 at a few points above 32 GHz
+    figures = inductor.extract(inductor.read_network(CASES / "measured_like_spiral.s2p"), 2.4e9)
+    assert figures.l_diff_h == pytest.approx(2.0e-9, rel=0.03)
+    assert figures.q_diff == pytest.approx(10, rel=0.1)
+    assert 15e9 < figures.srf_hz < 25e9
+
+
+def test_point_at_zero_hz_is_skipped_without_warnings():
+    with warnings.catch_warnings():
+        warnings.simplefilter("error")
+        figures = inductor.extract(inductor.read_network(CASES / "zero_hz_spiral.s2p"), 2.4e9)
+    assert figures.l_diff_h == pytest.approx(2.0e-9, rel=0.03)
+
+
+def test_swapped_port_columns_are_refused():
+    with pytest.raises(inductor.ExtractionError, match="reciprocal"):
+        inductor.extract(inductor.read_network(CASES / "swapped_ports.s2p"), 2.4e9)
+
+
+def resonant_coil(frequency):
+    """2 nH with 100 fF across it (self-resonant at 11.25 GHz), each port 1 kOhm to ground."""
+    zs = 2j * np.pi * frequency * 2e-9 + 1.0
+    zc = 1 / (2j * np.pi * frequency * 100e-15)
+    z = np.empty((len(frequency), 2, 2), complex)
+    z[:, 0, 0] = z[:, 1, 1] = zs * zc / (zs + zc) / 2 + 1e3
+    z[:, 0, 1] = z[:, 1, 0] = 1e3
+    return z
+
+
+def test_error_beyond_resonance_passes():
+    frequency = np.linspace(0.1e9, 30e9, 600)
+    z = resonant_coil(frequency)
+    z[frequency > 12e9, 1, 0] *= 1.01
+    assert inductor.extract(two_port(frequency, z), 2.4e9).srf_hz == pytest.approx(11.25e9, rel=0.01)
+
+
+def test_error_is_judged_up_to_the_extraction_frequency():
+    # past the self-resonance the figures are nonsense, but the check still spans them
+    frequency = np.linspace(0.1e9, 30e9, 600)
+    z = resonant_coil(frequency)
+    z[(frequency > 12e9) & (frequency < 13e9), 1, 0] *= 1.01
+    with pytest.raises(inductor.ExtractionError, match="reciprocal"):
+        inductor.extract(two_port(frequency, z), 14e9)

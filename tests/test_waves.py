@@ -88,3 +88,28 @@ def test_growth_time_constant_of_an_exponential_start():
     assert waves.growth_time_constant(time, signal, 3e-3, 0.3) == pytest.approx(3e-9, rel=0.03)
     with pytest.raises(waves.WaveError):
         waves.growth_time_constant(time, signal, 0.9, 1.0)
+
+
+def test_cycle_frequency_known_answer():
+    time, signal = sine(frequency=2.2e9)
+    middles, values = waves.cycle_frequency(time, signal, cycles=10)
+    assert values == pytest.approx(2.2e9, rel=1e-4)
+    assert middles[0] == pytest.approx(5 / 2.2e9, abs=1 / 2.2e9)
+
+
+def test_settled_after_a_decaying_step():
+    time = np.linspace(0, 10e-6, 10001)
+    values = 0.84 * (1 + 0.1 * np.exp(-time / 1e-6))
+    # 10 % decays to 1 % after ln(10) time constants
+    assert waves.settled_after(time, values, 0.84, 0.01) == pytest.approx(1e-6 * np.log(10), rel=1e-3)
+    # the same with the step upwards and downwards
+    assert waves.settled_after(time, 0.84 * (1 - 0.1 * np.exp(-time / 1e-6)), 0.84, 0.01) == pytest.approx(
+        1e-6 * np.log(10), rel=1e-3)
+
+
+def test_settled_after_refuses_an_unsettled_end():
+    time = np.linspace(0, 1e-6, 101)
+    with pytest.raises(waves.WaveError, match="still outside"):
+        waves.settled_after(time, 1 + time * 1e5, 1.0, 0.01)
+    with pytest.raises(waves.WaveError, match="no values"):
+        waves.settled_after(time[:0], time[:0], 1.0, 0.01)

@@ -64,3 +64,42 @@ nine to ten DAC units.
 gate to well at vtune 0 and 2.78 V from pair drain to body, both above 1.98 V. The tank
 swings much more than planned at this code because R_p is higher than budgeted. This is
 still open and listed in signoff/pending.
+
+## Varactor coupling MIMs with their bottom plates on the tank
+The first varactor netlist had each coupling MIM's met3 bottom plate on tp or tn. The bottom
+plate carries most of a MIM's substrate capacitance, about 18 fF for a 30 x 30 um unit, so
+the four units a side put some 73 fF of fixed capacitance straight on each tank node and
+lowered the band top. The plates are now the other way round: the top plate is on the tank
+and the bottom plate on the gate node, where the same 73 fF sits behind the 7.3 pF coupling
+capacitor next to the varactor's own 1 to 1.7 pF. The bank keeps its bottom plates on the
+switch plates, where an on switch shorts them.
+
+## Resistors under the generator's names
+The schematics used sky130_fd_pr__res_high_po with w=0.35. The kit's Magic generator draws
+the fixed-width device sky130_fd_pr__res_high_po_0p35, which netgen keeps as a separate
+device class, so the core could never match. Every 0.35 um resistor is now written under the
+generator's name (the same model underneath, so no figure moved). The bias block's w=2
+resistor is not drawn yet and keeps the generic name.
+
+## Series resistance of the tank buses
+The extraction is capacitance only, so the resistance of the tp and tn buses is shown here
+by hand. Each bus is a 20 um wide stack of met4 and met5 down the core's axis, stitched by
+via4 along its whole length. At ss_hot (res high, 125 C) the kit gives met4 0.0533 Ohm/sq
+and met5 0.0336 Ohm/sq at 30 C with tc1 of 3.42e-3 and 3.50e-3 /K, so 0.0706 and 0.0448
+Ohm/sq, 0.0274 Ohm/sq in parallel, and 1.37 mOhm per um of bus.
+
+The elements hang off the bus at different depths below the spiral's port edge: the pair
+within the top 21 um, the bank's eight rows of units at 34 to 146 um, the varactor's four
+coupling MIMs at 207 to 302 um. The loss is the sum over bus segments of r dl times the
+square of the current still flowing below that point, and we express it as the effective
+length that would give the same loss if the whole tank current flowed through it. With
+0.3 pF a side for the pair, 0.34 pF a unit for the bank and 1.4 pF for the varactor branch,
+that length is 76 um at band code 15 and 94 um at band code 0 (where the far varactor
+carries a larger share). The differential series resistance at ss_hot is then 0.21 Ohm at
+code 15 and 0.26 Ohm at code 0, inside the 0.3 Ohm budget. Putting the varactor above the
+bank would give 0.46 Ohm at code 15, which is why the bank sits next to the pair.
+
+Inside the pair the cross-coupling makes tp and tn cross once on the axis. tn stays on met3
+there and tp dips to met2 underneath, about 1 Ohm by hand (met2 plus two 12-cut via2
+landings) in series with the right-hand half of tp's drains and gates. That half carries
+a few mA of drain current, so the drop is a few mV against a 0.9 V tank swing.
