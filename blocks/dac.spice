@@ -1,9 +1,9 @@
-* Nittank amplitude DAC: I_dac = I_u (11 + code), I_u = I_x / 4
+* Nittank amplitude DAC: I_dac = I_u (12 + code), I_u = I_x / 4
 .subckt dac idac vpb dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 vdd vss
 
-* fixed legs, k0 = 11
-* Eleven fixed units keep the output swing above 0.3 V with code 0 and band code 15 at ss_hot
-* and at ff_hot with res and cap high.
+* fixed legs, k0 = 12
+* Twelve fixed units keep the output swing above 0.3 V with code 0 and band code 15 at ss_hot
+* and at ff_hot with res and cap high, with the extracted core's wiring on the tank.
 * Unit source matches one quarter of the bias V-I pfet, so each unit carries I_x / 4.
 * Long L for output resistance and matching.
 xk1 nk vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -17,6 +17,7 @@ xk8 nk vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.
 xk9 nk vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk10 nk vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xk11 nk vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xk12 nk vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * always-on steering device, so the fixed legs see the same drop as the switched ones
 xsk idac vss nk vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 

@@ -7,27 +7,27 @@
 * Kvco turns negative there.
 .subckt varactor tp tn vtune vvar vss
 
-* coupling, 7.3 pF a side: 4.3x the varactor's 1.69 pF peak, so 0.81 to 0.94
+* coupling, 5.5 pF a side: 4.2x the varactor's 1.3 pF peak, so 0.81 to 0.92
 * of the tank swing reaches the gate
+* Top plates on the tank: the met3 bottom plate's substrate capacitance then sits
+* behind the coupling capacitor, not on the tank.
 xcp0 tp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcp1 tp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcp2 tp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcp3 tp gp sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn0 tn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn1 tn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn2 tn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xcn3 tn gn sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* varactors, 78 units of 5/0.5 a side for 0.31 pF/V differential at mid-rail
-* with 0.46 V of swing
+* varactors, 60 units of 5/0.5 a side for about 0.24 pF/V differential at mid-rail
+* with 0.46 V of swing; more units cost band top at code 0
 * We repeat single-finger units with m= instead of one nf=78 device: the
 * kit's body resistors (rbodymod 1, 50 Ohm) do not scale with fingers, and
 * one wide multi-finger instance reads Q near 2.
-xmp vtune gp vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=78 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn vtune gn vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=78 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp vtune gp vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn vtune gn vtune vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=60 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* gate bias, 1.2 MOhm a side in eight segments
-* 1.2 MOhm rather than the minimum 0.5 MOhm keeps the FM noise below
+* gate bias, 1.1 MOhm a side in eight segments
+* 1.1 MOhm rather than the minimum 0.5 MOhm keeps the FM noise below
 * -128 dBc/Hz at 1 MHz where Kvco peaks, not just at mid-rail. The segments
 * keep the resistor's body capacitance off the gate node.
 xrp0 gp rp1 vss sky130_fd_pr__res_high_po_0p35 l=150

@@ -263,7 +263,11 @@ proc draw_bank {} {
     set row_pitch 16.0
     set row_base 15.0
     set column_center {18.48 34.68}
-    set half_center 4.675
+    set fingers 12
+    set half_center 3.715
+    set bar_end 7.74
+    set bar_inner 1.3
+    set bar_outer 2.35
     set pull_d 53.5
     set hold_d 56.2
     set floor_d 59.0
@@ -303,7 +307,7 @@ proc draw_bank {} {
     }}
 
     set unit_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w 13.1 l 13.1]
-    set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf 16]
+    set switch [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 5 l 0.15 nf $fingers]
     set pull [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.5 l 0.15 nf 1]
     set hold [magic::gencell_makecell sky130::sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 1]
     # Extracted from GDS, a snake reads 2.2 um (16 segments), 3.25 um (8) or 4.0 um (2) short
@@ -354,49 +358,52 @@ proc draw_bank {} {
             }
 
             # Switch pair across the axis
+            # The right half is turned over, so both halves bring plate_p's metal up
             apply $place $switch [expr {-$half_center}] $yp
-            apply $place $switch $half_center $yp
-            set upper_low [expr {$yp + 0.35}]
-            set upper_high [expr {$yp + 2.35}]
-            set lower_low [expr {$yp - 2.35}]
-            set lower_high [expr {$yp - 0.35}]
+            apply $place $switch $half_center $yp upsidedown
+            set upper_low [expr {$yp + $bar_inner}]
+            set upper_high [expr {$yp + $bar_outer}]
+            set lower_low [expr {$yp - $bar_outer}]
+            set lower_high [expr {$yp - $bar_inner}]
+            set via_height [expr {$bar_outer - $bar_inner - 0.3}]
             foreach h [list [expr {-$half_center}] $half_center] {
-                for {set k 0} {$k <= 16} {incr k} {
-                    set x [expr {$h - 3.84 + 0.48 * $k}]
+                for {set k 0} {$k <= $fingers} {incr k} {
+                    set x [expr {$h + 0.48 * ($k - $fingers / 2.0)}]
                     # left half: odd strips on plate_p; right half: even strips
                     set on_upper [expr {($k % 2 == 1) == ($h < 0)}]
-                    if {$on_upper} {
-                        apply $via via1 $x [expr {$yp + 1.35}] 0.26 1.7
-                    } else {
-                        apply $via via1 $x [expr {$yp - 1.35}] 0.26 1.7
-                    }
+                    set y [expr {$on_upper ? ($upper_low + $upper_high) / 2 : ($lower_low + $lower_high) / 2}]
+                    paint_box via1 [expr {$x - 0.13}] [expr {$y - $via_height / 2}] [expr {$x + 0.13}] [expr {$y + $via_height / 2}]
                 }
             }
-            foreach {low high} [list $upper_low $upper_high $lower_low $lower_high] {
-                paint_box metal2 -8.7 $low 8.7 $high
-                apply $via via2 0 [expr {($low + $high) / 2}] 17.0 1.7
-                paint_box metal3 -8.7 [expr {$low - 0.07}] 8.7 [expr {$high + 0.07}]
+
+            # Plate bars: met2 across both halves, met3 only on the half toward the bar's exit
+            foreach {s low high} [list -1 $upper_low $upper_high 1 $lower_low $lower_high] {
+                paint_box metal2 [expr {-$bar_end}] $low $bar_end $high
+                apply $via via2 [expr {$s * $bar_end / 2}] [expr {($low + $high) / 2}] \
+                    [expr {$bar_end - 0.3}] $via_height
+                paint_box metal3 [expr {$s * $bar_end}] [expr {$low - 0.07}] 0 [expr {$high + 0.07}]
             }
 
             # Gate bars and the gate line out to both sides
+            set strap [expr {$bar_end + 0.16}]
             foreach y [list [expr {$yp + 2.66}] [expr {$yp - 2.89}]] {
-                paint_box metal1 -9.1 $y 9.1 [expr {$y + 0.23}]
+                paint_box metal1 [expr {-($strap + 0.24)}] $y [expr {$strap + 0.24}] [expr {$y + 0.23}]
             }
-            paint_box metal1 -9.16 [expr {$yp - 2.89}] -8.86 [expr {$yp + 2.89}]
-            paint_box metal1 8.86 [expr {$yp - 2.89}] 9.16 [expr {$yp + 2.89}]
-            paint_box metal1 [expr {-($pull_d - 0.5)}] [expr {$yp - 0.2}] -8.86 [expr {$yp + 0.2}]
-            paint_box metal1 8.86 [expr {$yp - 0.2}] [expr {$pull_d - 0.5}] [expr {$yp + 0.2}]
+            foreach s {-1 1} {
+                paint_box metal1 [expr {$s * $strap}] [expr {$yp - 2.89}] [expr {$s * ($strap + 0.3)}] [expr {$yp + 2.89}]
+                paint_box metal1 [expr {$s * $strap}] [expr {$yp - 0.2}] [expr {$s * ($pull_d - 0.5)}] [expr {$yp + 0.2}]
+            }
 
             # Plates to the switch bars
             if {$column == 0} {
-                paint_box metal3 -11.1 $upper_low -8.7 $upper_high
-                paint_box metal3 8.7 $lower_low 11.1 $lower_high
+                paint_box metal3 -11.1 $upper_low [expr {-$bar_end}] $upper_high
+                paint_box metal3 $bar_end $lower_low 11.1 $lower_high
             } else {
                 # Outer plates reach their switch in met2 under the inner capacitor;
                 # met3 there would sit within capm.11 of the inner top plate.
                 foreach {s low high} [list -1 $upper_low $upper_high 1 $lower_low $lower_high] {
-                    paint_box metal2 [expr {$s * 8.7}] $low [expr {$s * 9.1}] $high
-                    paint_box metal2 [expr {$s * 9.0}] [expr {$yc - 7.5}] [expr {$s * 27.3}] [expr {$yc - 0.95}]
+                    paint_box metal2 [expr {$s * $bar_end}] $low [expr {$s * ($bar_end + 0.4)}] $high
+                    paint_box metal2 [expr {$s * ($bar_end + 0.3)}] [expr {$yc - 7.5}] [expr {$s * 27.3}] [expr {$yc - 0.95}]
                     paint_box metal3 [expr {$s * 26.36}] [expr {$yc - 7.0}] [expr {$s * 27.3}] [expr {$yc - 1.0}]
                     apply $via via2 [expr {$s * 26.83}] [expr {$yc - 4.0}] 0.5 5.6
                 }
@@ -591,26 +598,32 @@ proc draw_bank {} {
 }
 
 proc draw_varactor {} {
-    set width 150.0
-    set height 162.0
+    set width 164.0
+    set height 101.5
     set half [expr {$width / 2}]
 
     # Device cells
+    # Each 150 um bias segment is drawn as two 75 um bars in series, so the bars fit
+    # beside the three-MIM column; LVS merges series resistors, and the extra heads add
+    # about 0.3 % to the 1.1 MOhm.
     set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w 30 l 30 nx 1 ny 4]
+        w 30 l 30 nx 1 ny 3]
     set varactor [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-        w 5 l 0.5 nf 6 m 13 viagr 100]
+        w 5 l 0.5 nf 6 m 10 viagr 100]
     set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        l 150 nx 8 guard 0]
+        l 75 nx 16 guard 0]
 
     # Placement, as distance from the axis on the tn side
-    # mim_y keeps the capm 1.34 um clear of the vvar bus (capm.11).
+    # mim_y keeps the capm at least 1.34 um clear of the vvar bus (capm.11).
     set mim_d 38.93
-    set mim_y 68.1
+    set mim_y 52.3
     set var_d 60.5
-    set var_y 47.0
-    set res_d 68.28
-    set res_y 81.68
+    set var_y 37.73
+    set rows 10
+    set row_pitch 6.18
+    set res_d 71.6
+    set res_y 44.18
+    set bar_count 16
     set cells [list [list $mim $mim_d $mim_y] [list $varactor $var_d $var_y] \
         [list $resistor $res_d $res_y]]
 
@@ -619,7 +632,7 @@ proc draw_varactor {} {
 
     # Spine and MIM top plates
     lappend shapes [list metal4 2.0 0.0 22.0 $height]
-    foreach offset {-47.4 -15.8 15.8 47.4} {
+    foreach offset {-31.6 0.0 31.6} {
         set y [expr {$mim_y + $offset}]
         lappend shapes [list metal4 22.0 [expr {$y - 14.8}] \
             [expr {$mim_d - 15.0}] [expr {$y + 14.8}]]
@@ -650,13 +663,15 @@ proc draw_varactor {} {
 
     # Varactor sources, drains and well ring to an outboard vtune rail
     # Gates leave inboard and sources outboard, so no vtune metal crosses the gate node.
+    set var_half [expr {$rows * $row_pitch / 2}]
     set rail_in [expr {$var_d + 3.3}]
     set rail_out [expr {$var_d + 4.1}]
     set ring_side [expr {$var_d + 2.94}]
-    lappend shapes [list metal1 [expr {$ring_side - 0.2}] [expr {$var_y - 40.0}] \
-        [expr {$ring_side + 0.2}] [expr {$var_y + 40.0}]]
-    for {set row -6} {$row <= 6} {incr row} {
-        set y [expr {$var_y + 6.18 * $row}]
+    lappend shapes [list metal1 [expr {$ring_side - 0.2}] \
+        [expr {$var_y - $var_half + 0.17}] [expr {$ring_side + 0.2}] \
+        [expr {$var_y + $var_half - 0.17}]]
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {$var_y - $var_half + $row_pitch * ($row + 0.5)}]
         lappend shapes [list metal2 [expr {$var_d - 2.52}] [expr {$y - 0.5}] \
             $rail_out [expr {$y + 0.5}]]
         for {set k -3} {$k <= 3} {incr k} {
@@ -667,53 +682,52 @@ proc draw_varactor {} {
         lappend shapes [list via1 [expr {$ring_side - 0.13}] [expr {$y - 0.4}] \
             [expr {$ring_side + 0.13}] [expr {$y + 0.4}]]
     }
-    lappend shapes [list metal2 $rail_in 2.5 $rail_out [expr {$var_y + 6.18 * 6 + 0.5}]]
+    lappend shapes [list metal2 $rail_in 2.5 $rail_out \
+        [expr {$var_y + $var_half - 0.5 * $row_pitch + 0.5}]]
 
     # Gate strips
     set gate_end [expr {$var_d + 2.205}]
     set bus_in [expr {$var_d - 3.9}]
     set bus_out [expr {$var_d - 3.3}]
-    lappend shapes [list metal1 $bus_in [expr {$var_y - 40.015}] $gate_end \
-        [expr {$var_y - 39.785}]]
-    lappend shapes [list metal1 $bus_in [expr {$var_y + 39.785}] $gate_end \
-        [expr {$var_y + 40.015}]]
-    for {set row -6} {$row < 6} {incr row} {
-        set y [expr {$var_y + 6.18 * $row + 3.09}]
+    set gate_bottom [expr {$var_y - $var_half + 0.155}]
+    set gate_top [expr {$var_y + $var_half - 0.155}]
+    lappend shapes [list metal1 $bus_in $gate_bottom $gate_end \
+        [expr {$gate_bottom + 0.23}]]
+    lappend shapes [list metal1 $bus_in [expr {$gate_top - 0.23}] $gate_end $gate_top]
+    for {set row 1} {$row < $rows} {incr row} {
+        set y [expr {$var_y - $var_half + $row_pitch * $row}]
         lappend shapes [list metal1 $bus_in [expr {$y - 0.385}] $gate_end \
             [expr {$y + 0.385}]]
     }
 
     # Gate bus up to the MIM bottom plates
-    set gate_top [expr {$var_y + 40.015}]
+    # The met3 strap ends mid-unit: ending in the gap between two bottom plates
+    # leaves a notch that fails met3.2 and capm.11.
+    set strap_top [expr {$mim_y + 10.0}]
     lappend shapes [list metal1 $bus_in 5.0 $bus_out $gate_top]
     lappend shapes [list metal2 [expr {$var_d - 5.0}] 5.0 $bus_out $gate_top]
     lappend shapes [list metal3 [expr {$mim_d + 15.5}] 6.0 [expr {$var_d - 4.4}] \
-        $gate_top]
+        $strap_top]
     lappend shapes [list via1 [expr {$bus_in + 0.1}] 5.1 [expr {$bus_out - 0.1}] \
         [expr {$gate_top - 0.1}]]
     lappend shapes [list via2 [expr {$var_d - 4.9}] 6.2 [expr {$var_d - 4.5}] \
-        [expr {$gate_top - 0.2}]]
+        [expr {$strap_top - 0.2}]]
 
     # Bias resistors in series from the innermost bar, both free ends at the bottom
     set bars {}
-    for {set k 0} {$k < 8} {incr k} {
-        lappend bars [expr {$res_d - 2.905 + 0.83 * $k}]
+    for {set k 0} {$k < $bar_count} {incr k} {
+        lappend bars [expr {$res_d + 0.83 * ($k - ($bar_count - 1) / 2.0)}]
     }
-    set res_bottom [expr {$res_y - 76.0}]
-    set res_top [expr {$res_y + 76.0}]
-    foreach {first second} {0 1 2 3 4 5 6 7} {
-        lappend shapes [list metal1 [expr {[lindex $bars $first] - 0.125}] \
-            [expr {$res_top - 0.7}] [expr {[lindex $bars $second] + 0.125}] \
-            [expr {$res_top + 0.7}]]
-    }
-    foreach {first second} {1 2 3 4 5 6} {
-        lappend shapes [list metal1 [expr {[lindex $bars $first] - 0.125}] \
-            [expr {$res_bottom - 0.7}] [expr {[lindex $bars $second] + 0.125}] \
-            [expr {$res_bottom + 0.7}]]
+    set res_bottom [expr {$res_y - 38.5}]
+    set res_top [expr {$res_y + 38.5}]
+    for {set k 0} {$k + 1 < $bar_count} {incr k} {
+        set y [expr {$k % 2 == 0 ? $res_top : $res_bottom}]
+        lappend shapes [list metal1 [expr {[lindex $bars $k] - 0.125}] \
+            [expr {$y - 0.7}] [expr {[lindex $bars $k+1] + 0.125}] [expr {$y + 0.7}]]
     }
     lappend shapes [list metal1 $bus_in 5.0 [expr {[lindex $bars 0] + 0.125}] 5.6]
 
-    set last [lindex $bars 7]
+    set last [lindex $bars end]
     lappend shapes [list metal1 [expr {$last - 0.2}] 3.6 [expr {$last + 0.2}] \
         [expr {$res_bottom - 0.7}]]
     lappend shapes [list metal2 [expr {$last - 0.2}] 3.6 [expr {$last + 1.0}] 4.2]
@@ -774,7 +788,7 @@ proc draw_varactor {} {
 
 proc draw_core {} {
     # Block heights, bottom to top; each block's spine segment spans its whole height
-    set varactor_height 162.0
+    set varactor_height 101.5
     set bank_height 140.0
     set pair_height 20.6
     set bank_y $varactor_height
@@ -805,8 +819,8 @@ proc draw_core {} {
     paint_box metal2 -$edge [expr {$pair_y + 1.5}] -22.5 [expr {$pair_y + 5.5}]
 
     # Varactor tune and gate bias out to the left edge
-    paint_box metal2 -$edge 2.5 -74.5 3.1
-    paint_box metal3 -$edge 3.6 -74.5 4.2
+    paint_box metal2 -$edge 2.5 -81.5 3.1
+    paint_box metal3 -$edge 3.6 -81.5 4.2
 
     # Bank drives and supplies, already at the edge
     for {set bit 0} {$bit < 4} {incr bit} {

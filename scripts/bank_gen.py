@@ -4,8 +4,8 @@
 import sys
 
 plate_side = 13.1  # MIM side per plate, um
-switch_width = 80.0  # main switch half width, um
-switch_fingers = 16
+switch_width = 60.0  # main switch half width, um
+switch_fingers = 12
 pull_width = 0.5  # pull-down width
 hold_width = 0.42  # hold switch width
 hold_length = 200  # hold poly length, um
@@ -60,7 +60,9 @@ for bit in range(4):
         line(f"xcap_p{tag} tp {plate_p} sky130_fd_pr__cap_mim_m3_1 w={plate_side:g} l={plate_side:g}")
         line(f"xcap_n{tag} tn {plate_n} sky130_fd_pr__cap_mim_m3_1 w={plate_side:g} l={plate_side:g}")
         if first:
-            line("* 160 um in all for about 5 Ohm on, bank Q above 50 at ss_hot; minimum L")
+            line("* 120 um in all for about 7 Ohm on, bank Q near 60 at code 15; minimum L")
+            line("* The drawn switch's stripe-to-stripe fringe adds to its off capacitance in proportion")
+            line("* to its width, so a wider switch costs band top at code 0.")
             line("* The switch is two halves with their drains on opposite plates. The model's 40/60 charge")
             line("* partition makes one device non-reciprocal at Vds = 0, and .ac would then read a Q that")
             line("* hangs on the sign of a nanovolt offset.")
