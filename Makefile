@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch clean
+.PHONY: all setup build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q clean
 
 all: build
 
@@ -53,15 +53,15 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# both configurations run whole, and either one failing fails the target
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
-	$(SIGNOFF) run $(CORE_CONFIG)
+	status=0; $(SIGNOFF) run $(CONFIG) || status=1; $(SIGNOFF) run $(CORE_CONFIG) || status=1; exit $$status
 
 pending:
 	@cat signoff/pending
 
 # recorded runs, too long for CI; each writes its result, failures too, under doc/runs
-records: varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch
+records: varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q
 
 varactor-cv: build
 	$(PYTHON) scripts/record.py varactor-cv
@@ -86,6 +86,9 @@ crossings: build
 
 trim-mismatch: build
 	$(PYTHON) scripts/record.py trim-mismatch
+
+loaded-q: build
+	$(PYTHON) scripts/record.py loaded-q
 
 clean:
 	rm -rf build

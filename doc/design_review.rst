@@ -5,7 +5,8 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 worked concrete failing cases through it. The plan carries the fixes. This table keeps
 each finding, its severity, the fix and the test or run that covers it. Cases R10 and
 R11 came from a second reading of the plan and the specification after the first
-circuit existed.
+circuit existed, and R12 to R19 from a review of the first circuit's waveforms and
+netlists and of the layout plan.
 
 .. list-table::
    :header-rows: 1
@@ -25,8 +26,9 @@ circuit existed.
        res_high_po. The bias is 0.8 vdd rather than the planned 1.1 V, because the C-V
        curve moves with corner and at 1.1 V Kvco reached zero at vtune 1.5 V.
      - ``make varactor-cv`` (doc/runs/varactor_cv.txt), ``make tune-sweep``
-       (doc/runs/tune_sweep.txt: Kvco over 0.3 to 1.5 V is at least 32.6, 31.2 and
-       37.4 MHz/V at tt, ss_cold and ff_hot; at ff_hot it turns negative above 1.8 V),
+       (doc/runs/tune_sweep.txt, extracted core: Kvco over 0.3 to 1.5 V is at least
+       23.5, 22.7 and 26.5 MHz/V at tt, ss_cold and ff_hot; at ff_hot it turns negative
+       above 1.8 V),
        rows tune_reach_low and tune_reach_high
    * - R2
      - The 1 mV start-up imbalance rings away before the tail has gain, and an ``.ic`` on
@@ -99,4 +101,78 @@ circuit existed.
      - Serious
      - A configuration of kind analog for the drawn core, with the band, trim and model
        benches on its extracted netlist, comes with the layout.
-     - not built yet (signoff/pending, extracted-core)
+     - signoff/core.toml (DRC, LVS, core_band_top on the extracted core) and every row of
+       signoff/nittank.toml, which simulates the extracted core
+   * - R12
+     - The function, band and trim benches read the circuit 20 to 40 ns after enable, while
+       the swing is still falling. At ff_cold the output swing read 0.938 V at 30 ns and
+       settles to 0.841 V, because the enable kicks the tail mirror's gate filter (0.6 us)
+       and the cascode-gate reservoir.
+     - Serious
+     - Every steady-state bench starts from the operating point with en high; only the
+       startup bench starts from enable. The frequency keeps a slower drift of its own: the
+       varactor gates' average moves when the swing builds and recharges through the
+       1.1 MOhm bias with a time constant near 8 us.
+     - ``make settle`` (doc/runs/settle.txt): RESULT_R12
+   * - R13
+     - The stress record judged junctions (2.80 V drain to body on the pair) and every
+       device at the rails, so no circuit could pass a 1.98 V rule.
+     - Serious
+     - The record now judges the gate oxide (Vgs and Vgd, the varactor's Vgb) of every
+       device in the core, tail and buffer at the trimmed codes with vtune at 0.3 V,
+       mid-rail and vdd at every corner, and reports amplitude code 7 and the rail-only
+       devices apart.
+     - ``make stress`` (doc/runs/stress.txt, extracted core): the largest judged oxide voltage
+       at the trimmed codes is 1.963 V (ff_cold, a bank pull-down whose gate is at vdd), and
+       1.971 V with amplitude code 7; the pair reaches 1.955 V (ss_cold, amplitude code 7,
+       band code 0) and the varactor 1.928 V gate to well. Rail-only devices reach 2.010 V
+       on the bench's supply bounce and are reported, not judged.
+   * - R14
+     - The schematics used sky130_fd_pr__res_high_po with w=0.35 while the generator draws
+       sky130_fd_pr__res_high_po_0p35, which netgen keeps apart, so LVS could not match.
+     - Serious
+     - Every 0.35 um resistor is written under the generator's name (the same model).
+     - LVS in signoff/core.toml (matched)
+   * - R15
+     - A capacitance-only extraction cannot see the tank buses' resistance; 0.9 Ohm
+       differential would cut the ss_hot start-up swing onto the 0.3 V guard.
+     - Serious
+     - The buses are 20 um stacks of met4 and met5 stitched by via4, with the bank next to
+       the pair. The hand calculation in doc/design_notes.md gives 0.24 Ohm differential at
+       ss_hot at band code 0 and 0.19 Ohm at code 15.
+     - doc/design_notes.md; ``make loaded-q`` (doc/runs/loaded_q.txt): loaded Q 8.68 at tt
+       with band code 8 and 9.13 at the trimmed code 6 in the trim bench, 4.62 (R_p 107 Ohm)
+       at ss_hot with band code 15; startup bench at ss_hot, amplitude code 0, band code 15:
+       t90 16.6 ns with a final swing of 0.355 V
+   * - R16
+     - Trimming at mid-rail left under half a band step of reach downwards, since the
+       tuning curve is flat below mid-rail.
+     - Serious
+     - The tester holds vtune at 1.1 V (nittank.trim.TUNE_POINT_V, with its reason); the
+       trim bench prints reach_low_mhz and reach_high_mhz.
+     - trim bench (rows tune_reach_low and tune_reach_high), reach below and above
+       2.4 GHz in MHz: tt 61.6 and 90.0, ss_cold 68.5 and 87.5, ss_hot 90.4 and 77.9,
+       ff_cold 90.7 and 10.6, ff_hot 101.8 and 44.2, ff_hot_rc_high 89.0 and 76.7. The upper
+       end at ff_cold is thin, because Kvco there is about two thirds of tt's
+   * - R17
+     - The generators' own parasitics use up the wiring budget at band code 0.
+     - Minor
+     - The varactor's coupling MIMs now have their bottom plates on the gate node, the
+       bank keeps its on the switch plates. The first extraction still read 2.50 GHz at
+       ss_cold on core_band_top; doc/design_notes.md gives the causes and fixes.
+     - core_band_top 2.865 GHz and band_top 2.856 GHz at ss_cold on the extracted core
+   * - R18
+     - The stability and bias-step benches loaded icas with a hand copy of the tail's
+       cascode diode.
+     - Minor
+     - Both benches instantiate the tail block.
+     - stability bench (bias_stability): 62.6 deg at ss_cold, the worst corner
+   * - R19
+     - The inductor extractor refused a real measurement because its reciprocity check
+       spanned points beyond the self-resonance, and warned on a point at 0 Hz.
+     - Minor
+     - Reciprocity is judged from the first point above 0 Hz up to the self-resonance, and
+       never short of the extraction frequency; a 0 Hz point is dropped. The tolerance stays
+       1e-3.
+     - tests/test_inductor.py with tests/cases/measured_like_spiral.s2p, zero_hz_spiral.s2p
+       and swapped_ports.s2p (written by tests/cases/make_spiral_cases.py)

@@ -80,12 +80,17 @@ def _deck(header_text, netlist, parameters, control, shorted=True):
     return flatten_top(text, top) + f"\n.control\n{control}\n.endc\n.end\n"
 
 
+def tank_deck(header_text, netlist, parameters, control):
+    """The noise deck without its AC short, for the tank's impedance with the given control lines."""
+    return _deck(header_text, netlist, parameters, control, shorted=False)
+
+
 def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, kvco_hz_per_v):
     temperature = float(re.search(r"(?m)^\.temp\s+(\S+)", header_text)[1])
 
     # tank with the pair off
     sweep = f"ac lin 801 {0.8 * f0_hz:.6g} {1.2 * f0_hz:.6g}\nset wr_singlescale\nwrdata noise_tank.txt 2*v(tp,tn)"
-    sim.run(_deck(header_text, netlist, parameters + " enable=0", sweep, shorted=False), "noise_tank", folder)
+    sim.run(tank_deck(header_text, netlist, parameters + " enable=0", sweep), "noise_tank", folder)
     table = post.read_table(folder / "noise_tank.txt", 3)
     f_res, r_p, loaded_q = resonance(table[:, 0], table[:, 1] + 1j * table[:, 2])
 

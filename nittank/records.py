@@ -1,4 +1,4 @@
-"""Command benches for the recorded runs: frequency against tune voltage, and gate-oxide stress."""
+"""Command benches for the recorded runs: tuning curve, gate-oxide stress, settling and loaded Q."""
 
 import argparse
 import concurrent.futures
@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from . import post, sim, trim, trimbench, waves
+from . import phasenoise, post, sim, trim, trimbench, waves
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$")
 
@@ -143,6 +143,12 @@ def long_run(name, header_text, netlist, folder, band, amp, tune, enable_step):
     return post.transient(folder / f"{name}.txt", 2)
 
 
+def final_values(time, output):
+    """Swing and frequency over the last FINAL_WINDOW of a long run."""
+    start = SETTLE_STOP - FINAL_WINDOW
+    return waves.swing(time, output, start, SETTLE_STOP), waves.frequency(time, output, start, SETTLE_STOP)
+
+
 def settle(header, netlist, folder, vdd):
     """The trimmed die for 3 us, enabled in the operating point as the benches run it, and from an enable step."""
     band, amp = trimbench.trim_die(header, netlist, folder)
@@ -155,8 +161,7 @@ def settle(header, netlist, folder, vdd):
         runs = {step: future.result() for step, future in runs.items()}
 
     time, (output,) = runs[False][0], runs[False][1].T
-    final_swing = waves.swing(time, output, SETTLE_STOP - FINAL_WINDOW, SETTLE_STOP)
-    final_frequency = waves.frequency(time, output, SETTLE_STOP - FINAL_WINDOW, SETTLE_STOP)
+    final_swing, final_frequency = final_values(time, output)
     print(f"settled_swing_pk_v = {final_swing:.6g}")
     print(f"settled_f_ghz = {final_frequency / 1e9:.7g}")
     for bench, window in BENCH_WINDOWS.items():
@@ -166,21 +171,34 @@ def settle(header, netlist, folder, vdd):
 
     # from the enable step, against its own settled values
     time, (output,) = runs[True][0], runs[True][1].T
-    final_swing = waves.swing(time, output, SETTLE_STOP - FINAL_WINDOW, SETTLE_STOP)
-    final_frequency = waves.frequency(time, output, SETTLE_STOP - FINAL_WINDOW, SETTLE_STOP)
+    final_swing, final_frequency = final_values(time, output)
     middles, peaks = waves.envelope(time, output)
     centres, frequencies = waves.cycle_frequency(time, output)
     enable_at = 1e-9
     print(f"step_settled_swing_pk_v = {final_swing:.6g}")
-    print(f"step_swing_at_30ns_pk_v = {waves.swing(time, output, 20e-9, 30e-9):.6g}")
+    print(f"step_swing_at_30ns_pk_v = {waves.swing(time, output, *trimbench.WINDOW):.6g}")
     print(f"settle_swing_1pct_ns = {(waves.settled_after(middles, peaks, final_swing, 0.01) - enable_at) * 1e9:.5g}")
     print(f"settle_f_1pct_ns = {(waves.settled_after(centres, frequencies, final_frequency, 0.01) - enable_at) * 1e9:.5g}")
     print(f"settle_f_0p05pct_ns = {(waves.settled_after(centres, frequencies, final_frequency, 5e-4) - enable_at) * 1e9:.5g}")
 
 
+def loaded_q(header, netlist, folder, vdd):
+    """Resonance, R_p and loaded Q of the tank with the pair off, at band codes 0, 8 and 15."""
+    at_corner = sim.header_at(header)
+    for band in (0, 8, 15):
+        name = f"loaded_q_band{band}"
+        sweep = (f"ac lin 1601 1.2e9 3.6e9\nset wr_singlescale\nwrdata {name}.txt 2*v(tp,tn)")
+        parameters = trimbench.parameters(band, 4, vdd / 2) + " enable=0"
+        sim.run(phasenoise.tank_deck(at_corner, netlist, parameters, sweep), name, folder)
+        table = post.read_table(folder / f"{name}.txt", 3)
+        frequency, r_p, quality = phasenoise.resonance(table[:, 0], table[:, 1] + 1j * table[:, 2])
+        print(f"loaded_q: band={band} f_ghz={frequency / 1e9:.4f} rp_ohm={r_p:.1f} q={quality:.3f}")
+        print(f"q_band{band} = {quality:.4g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("record", choices=["tune-sweep", "stress", "settle"])
+    parser.add_argument("record", choices=["tune-sweep", "stress", "settle", "loaded-q"])
     options = parser.parse_args(argv)
     header, netlist, folder = sim.environment_paths()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -189,9 +207,11 @@ def main(argv=None):
             tune_sweep(sim.header_at(header), netlist, folder, vdd)
         elif options.record == "stress":
             stress(header, netlist, folder, vdd)
-        else:
+        elif options.record == "settle":
             settle(header, netlist, folder, vdd)
-    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError) as error:
+        else:
+            loaded_q(header, netlist, folder, vdd)
+    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0

@@ -10,7 +10,7 @@ BAND_PROBES = (4, 11)
 AMPLITUDE_PROBES = (1, 6)
 
 # The tester holds vtune at the tuning curve's frequency centre, not at mid-rail. The varactor's curve is
-# flat below mid-rail and steep above it (46 MHz from 0.3 to 0.9 V against 153 MHz from 0.9 to 1.5 V at
+# flat below mid-rail and steep above it (31 MHz from 0.3 to 0.9 V against 109 MHz from 0.9 to 1.5 V at
 # tt), so a die trimmed at 0.9 V keeps under half a band step of reach downwards.
 TUNE_POINT_V = 1.1
 

@@ -15,6 +15,7 @@ RECORDS = {
     "bias-step": ("bias_step", ["bias_step"], ["tt", "ss_cold", "ff_hot"], ()),
     "stress": ("stress", ["stress"], ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], ("stress:",)),
     "settle": ("settle", ["settle"], ["ss_hot", "ff_cold"], ()),
+    "loaded-q": ("loaded_q", ["loaded_q"], ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], ("loaded_q:",)),
     "crossings": ("crossings", ["tank", "varactor_cv", "bank", "dac", "stability", "function", "startup"], CROSSINGS, ()),
     "trim-mismatch": ("trim_mismatch", ["trim"], ["tt"], ()),
 }
@@ -22,7 +23,7 @@ RECORDS = {
 
 # the crossings and the trim's mismatch samples live in a configuration that CI does not run
 CONFIGS = {"crossings": "scripts/records.toml", "trim-mismatch": "scripts/records.toml"}
-OPTIONS = {"trim-mismatch": ["--samples", "10"]}
+OPTIONS = {"trim-mismatch": ["--samples", "10", "-j", "4"]}
 WORKERS = 4
 
 

@@ -43,67 +43,102 @@ in blocks/nittank.spice.
 
 ## Results
 
-Every figure below is from the schematic blocks (no layout is drawn yet), made by the
-whole `signoff run signoff/nittank.toml` of `make test` at the five corners of the
-specification, on a clean clone. The worst corner is named. Each run leaves the same
-table in build/signoff/nittank/spec/table.md. Phase noise is an estimate by Leeson's relation from .noise at the
-balanced operating point and the tank's loaded Q, plus the varactor-bias FM term, because
-ngspice has no periodic noise analysis.
+Every figure below comes from the whole `signoff run` of both configurations in `make test`,
+as .ci/run ran it on a clean clone. The worst corner is named: the specification's five and
+ff_hot_rc_high (fast process, 1.98 V, 125 C, res and cap high), a crossing kept as a corner
+of every row since it once stopped the start-up bench. Each run leaves
+the same tables in build/signoff/nittank/spec/table.md and build/signoff/core/spec/table.md.
+The core (pair, bank, varactor pair) is simulated from its extracted layout, capacitance
+only; the tank model, tail, DAC, bias, buffer and ctrl are still schematics with estimated
+wire loads (blocks/wires.spice). Phase noise is an estimate by Leeson's relation from .noise
+at the balanced operating point and the tank's loaded Q, plus the varactor-bias FM term,
+because ngspice has no periodic noise analysis.
 
-| Row | Limit | Figure (worst corner) | Status |
+| Row | Limit | Figure (worst corner) | From |
 |---|---|---|---|
-| tank_inductance | 1.95 to 2.05 nH | 2.000 nH (tt) | met, schematic |
-| tank_q | 9.5 to 10.5 | 10.04 (tt) | met, schematic |
-| function_typical_frequency | 2.1 to 2.7 GHz | 2.288 GHz (tt) | met, schematic |
-| function_typical_swing | at least 0.3 V | 0.783 V (tt) | met, schematic |
-| function_frequency | 2.1 to 2.7 GHz | 2.183 (ss_cold) to 2.417 GHz | met, schematic |
-| function_swing | at least 0.3 V | 0.674 V (ss_hot) | met, schematic |
-| band_top | at least 2.7 GHz | 2.913 GHz (ss_cold) | met, schematic |
-| band_bottom | at most 2.1 GHz | 2.057 GHz (ff_hot) | met, schematic |
-| band_monotonic, with 10 mismatch samples | at least 0 LSB | 0.998 LSB (tt sample 5) | met, schematic |
-| amplitude_monotonic, with 10 mismatch samples | at least 0 LSB | 0.790 LSB (tt sample 4) | met, schematic |
-| tune_reach_low | at most 2.4 GHz | 2.374 GHz (tt) | met, schematic |
-| tune_reach_high | at least 2.4 GHz | 2.504 GHz (ff_cold) | met, schematic |
-| swing | 0.6 to 1.0 V | 0.665 (ss_hot) to 0.854 V | met, schematic |
-| supply_current | at most 12 mA | 7.11 mA (tt) | met, schematic |
-| phase_noise | at most -105 dBc/Hz | -122.7 dBc/Hz (tt), estimate | met, schematic |
-| startup_time | at most 200 ns | 15.2 ns (ss_cold) | met, schematic |
-| startup_every_corner | at most 400 ns | 17.8 ns (ss_hot) | met, schematic |
-| bias_stability | at least 45 deg | 63.9 deg (ss_cold) | met, schematic |
-| phase_noise_stretch | at most -112 dBc/Hz | -119.1 dBc/Hz (ss_hot), estimate | met, schematic (stretch) |
-| tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.382 GHz (tt) | met, schematic (stretch) |
-| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.444 GHz (ff_cold) | met, schematic (stretch) |
+| tank_inductance | 1.95 to 2.05 nH | 2.000 nH (tt) | tank model |
+| tank_q | 9.5 to 10.5 | 10.04 (tt) | tank model |
+| function_typical_frequency | 2.1 to 2.7 GHz | 2.242 GHz (tt) | extracted core |
+| function_typical_swing | at least 0.3 V | 0.749 V (tt) | extracted core |
+| function_frequency | 2.1 to 2.7 GHz | 2.147 (ff_hot_rc_high) to 2.349 GHz | extracted core |
+| function_swing | at least 0.3 V | 0.655 V (ss_hot) | extracted core |
+| band_top | at least 2.7 GHz | 2.856 GHz (ss_cold) | extracted core |
+| band_bottom | at most 2.1 GHz | 2.009 GHz (ff_hot) | extracted core |
+| band_monotonic | at least 0 LSB | 0.980 LSB (ff_cold) | extracted core |
+| band_monotonic_mismatch, 10 samples | at least 0 LSB | 0.982 LSB (tt sample 4) | extracted core |
+| amplitude_monotonic | at least 0 LSB | 0.967 LSB (ss_hot) | schematic |
+| amplitude_monotonic_mismatch, 10 samples | at least 0 LSB | 0.856 LSB (tt sample 1) | schematic |
+| tune_reach_low | at most 2.4 GHz | 2.338 GHz (tt) | extracted core |
+| tune_reach_high | at least 2.4 GHz | 2.411 GHz (ff_cold) | extracted core |
+| swing | 0.6 to 1.0 V | 0.659 (ss_hot) to 0.858 V | extracted core |
+| supply_current | at most 12 mA | 7.15 mA (tt) | extracted core |
+| phase_noise | at most -105 dBc/Hz | -122.4 dBc/Hz (tt), estimate | extracted core |
+| startup_time | at most 200 ns | 14.6 ns (ss_cold) | extracted core |
+| startup_every_corner | at most 400 ns | 19.0 ns (ff_hot_rc_high) | extracted core |
+| bias_stability | at least 45 deg | 62.6 deg (ss_cold) | schematic |
+| core_band_top (signoff/core.toml) | at least 2.7 GHz | 2.865 GHz (ss_cold) | extracted core |
+| phase_noise_stretch | at most -112 dBc/Hz | -119.1 dBc/Hz (ss_hot), estimate | extracted core (stretch, met) |
+| tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.344 GHz (tt) | extracted core (stretch, met) |
+| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.371 GHz (ff_cold) | extracted core (stretch, unmet) |
 | model_agreement, logic, flow | | | not built yet |
 
-Rows that the specification states on extracted transistors are judged on the schematic
-until the core layout exists. signoff/pending lists every row that is not met and every
-part of the specification that is not built yet, and CI prints it.
+The core's DRC is clean in both of signoff's decks and its LVS matches. Its area is
+62,904 um^2 (core.area_um2 of the same run), 240 by 262 um. signoff/pending lists every row
+that is not met and every part of the specification that is not built yet, and CI prints
+it. The stretch row tune_reach_high_stretch is unmet at ff_cold, because the varactor was
+made smaller to keep the band top on the extracted core.
+
+## Layout
+
+![The drawn core](doc/core_layout.png)
+
+The core is one cell drawn by layout/core.tcl from the kit's Magic device generators. It is
+mirror-symmetric about a vertical axis, with tp on the left and tn on the right. The tank
+nodes run down the axis as two 20 um buses of met4 and met5 stitched by via4, from the edge
+that faces the spiral (the top) through three blocks: the cross-coupled pair, the bank and
+the varactor pair. The pair's 24 two-finger units form one common-centroid row
+(BAAB BAAB BAAB, ABBA ABBA ABBA) with shorted dummies at both ends. Each bank unit's two
+MIMs sit mirrored on either side of the axis with the switch halves between them, and each
+bit's units are placed about the array's centre. The varactor's coupling MIMs sit next to
+the buses with the pfet arrays and the gate-bias resistors outboard. The picture is made by
+scripts/layout_png.py from the built GDS (`make doc/core_layout.png`).
+
+The extraction is capacitance only, so the buses' series resistance is shown by hand in
+doc/design_notes.md (0.24 Ohm differential at ss_hot, against a 0.3 Ohm budget).
 
 ## Use
 
 Two commands do the whole set-up on a fresh machine with the tools below on PATH:
 
     make typical      # the main job: the whole circuit at the typical corner
-    make test         # the tests: pytest, then signoff run on signoff/nittank.toml
+    make test         # the tests: pytest, then signoff run on signoff/nittank.toml and signoff/core.toml
 
-Both install the Python packages of requirements.txt (scipy, scikit-rf, pytest) and build
-ctrl from rtl/ctrl.sv first. The recorded runs, too long for CI, are make targets that
+Both install the Python packages of requirements.txt (scipy, scikit-rf, pytest) and run
+`make build` first, which synthesises ctrl from rtl/ctrl.sv, draws the core with Magic
+from layout/core.tcl (build/layout/core.gds), extracts it with `signoff extract` and
+merges each transistor's fingers into one device for the whole-circuit benches
+(scripts/merge_fingers.py). The recorded runs, too long for CI, are make targets that
 write their results, failures too, under doc/runs: `make varactor-cv`, `make tune-sweep`,
-`make startup-pair`, `make bias-step` and `make stress`.
+`make startup-pair`, `make bias-step`, `make stress`, `make settle`, `make crossings` and
+`make trim-mismatch`. The crossings and the trim's mismatch samples use
+scripts/records.toml, which adds corners and a sampled row to the sign-off configuration
+and which CI does not run.
 
-Required tools: ngspice 45, Yosys with read_slang, the SKY130 kit under $PDK_ROOT, Python
-3.11 with numpy, and `signoff`, the project's sign-off command. signoff runs every bench at
-each corner and compares the locked limits. Only its last line SIGNOFF PASS is signed off;
-SIGNOFF OPEN means that everything that failed is on the pending list.
+Required tools: ngspice 45, Yosys with read_slang, Magic with the SKY130 kit under
+$PDK_ROOT, Python 3.11 with numpy, and `signoff`, the project's sign-off command. signoff
+runs every bench at each corner, checks the core's DRC and LVS and compares the locked
+limits. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
+that failed is on the pending list.
 
 ## Layout of the repository
 
 | Folder | Content |
 |---|---|
 | blocks | one SPICE subcircuit a block; bank.spice is written by scripts/bank_gen.py |
+| layout | core.tcl, the Magic script that draws the core from the kit's device generators |
 | rtl | ctrl.sv, synthesised by scripts/ctrl_synth.tcl and netlisted by scripts/ctrl_spice.py |
 | benches | ngspice decks of the benches |
 | nittank | inductor extractor, trim procedure, waveform figures, phase-noise estimate, command benches |
-| signoff | the locked limits, the configuration and the pending list |
-| tests | pytest tests, their cases and the planted fault |
+| signoff | the locked limits, the configurations of the whole circuit and of the drawn core, and the pending list |
+| tests | pytest tests, their cases and the planted faults |
 | doc | design review, design notes and recorded runs |
