@@ -39,9 +39,9 @@ netlists and of the layout plan.
        low, then starts the transient with ``uic`` from that state plus 1 mV across tp and
        tn, so no inductor current flows at t = 0.
      - startup bench (prints il_diff_t0_ua, 0.025 uA at 1 mV), ``make startup-pair``
-       (doc/runs/startup_pair.txt: at tt t90 is 11.72 ns at 1 mV and 14.29 ns at
-       0.1 mV, 2.57 ns apart against 2.70 ns for the 1.17 ns growth time constant
-       times ln 10)
+       (doc/runs/startup_pair.txt, extracted core: at tt t90 is 11.08 ns at 1 mV and
+       14.08 ns at 0.1 mV, 3.00 ns apart against 2.44 ns for the 1.06 ns growth time
+       constant times ln 10)
    * - R3
      - Breaking the bias loop at the OTA output, a high-impedance node, overstates the loop
        gain about ninefold.

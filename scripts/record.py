@@ -2,6 +2,7 @@
 """Run one recorded run through signoff sim and write its result, failures too, to doc/runs/NAME.txt."""
 
 import concurrent.futures
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,8 @@ RECORDS = {
 # the crossings and the trim's mismatch samples live in a configuration that CI does not run
 CONFIGS = {"crossings": "scripts/records.toml", "trim-mismatch": "scripts/records.toml"}
 OPTIONS = {"trim-mismatch": ["--samples", "10", "-j", "4"]}
+# figures listed sample by sample, from each sample's own log
+SAMPLE_FIGURES = {"trim-mismatch": ["band_code", "amp_code", "reach_low_mhz", "reach_high_mhz", "swing_pk_v", "idd_ma"]}
 WORKERS = 4
 
 
@@ -33,7 +36,20 @@ def run(name, bench, corner):
     command += OPTIONS.get(name, [])
     done = subprocess.run(command, capture_output=True, text=True)
     logs = sorted(out.glob(f"spec/{bench}/{corner}/*.log"))
-    return " ".join(command), done.returncode, done.stdout + done.stderr, logs
+    samples = sorted(out.glob(f"spec/{bench}/{corner}_sample_*/command.log"), key=lambda path: int(path.parent.name.rsplit("_", 1)[1]))
+    return " ".join(command), done.returncode, done.stdout + done.stderr, logs, samples
+
+
+def sample_table(name, samples):
+    """One line a mismatch sample with the record's figures, as that sample's command printed them."""
+    names = SAMPLE_FIGURES.get(name, [])
+    lines = []
+    for path in samples if names else []:
+        found = dict(re.findall(r"(?m)^(\w+) = (\S+)$", path.read_text()))
+        missing = [figure for figure in names if figure not in found]
+        values = " ".join(f"{figure}={found[figure]}" for figure in names if figure in found)
+        lines.append(f"{path.parent.name}: {values}" + (f" (missing: {', '.join(missing)})" if missing else ""))
+    return lines
 
 
 def main(name):
@@ -44,12 +60,13 @@ def main(name):
         results = [pool.submit(run, name, bench, corner) for bench, corner in cases]
     failed = False
     for (bench, corner), result in zip(cases, results):
-        command, code, printed, logs = result.result()
+        command, code, printed, logs, samples = result.result()
         failed |= code != 0
         lines += [f"## {bench} at {corner}", "", f"    {command}", f"    exit code {code}", ""]
         lines += ["    " + line for line in printed.strip().splitlines()]
         table = [line.strip() for log in logs for line in log.read_text(errors="replace").splitlines()
                  if prefixes and line.strip().startswith(prefixes)]
+        table += sample_table(name, samples)
         if table:
             lines += [""] + ["    " + line for line in table]
         lines.append("")

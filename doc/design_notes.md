@@ -132,7 +132,11 @@ the stripes' metal cut plate to plate to 12 fF but left half of every stripe on 
 about 50 % more on-resistance that a capacitance-only extraction cannot see, so it was
 not kept. With these the extracted core reads 2.86 GHz at ss_cold. The smaller switch
 lowers the bank's Q at code 15 from about 78 to 59 in an .ac at ss_cold, and the smaller
-varactor lowers Kvco by about a fifth.
+varactor lowers Kvco by about a fifth. The bank bench's worst Q over the codes (the whole
+core at 2.4 GHz with the pair off) is 65.9 at tt but 37.7 at ss_hot and 42.1 at
+ff_hot_rc_high, under the plan's 50 for the bank, because the switches' on-resistance rises
+hot. The loaded Q that matters stays at 9.1 at tt (trim bench), and at ss_hot with band
+code 15 it is 4.6 (doc/runs/loaded_q.txt), where the start-up bench still reaches 0.355 V.
 
 ## Start-up swing under the guard at a crossing corner
 `make crossings` (doc/runs/crossings.txt, schematic) found the startup bench at ff with
@@ -154,3 +158,11 @@ non-linear capacitance moves the average of each AC-coupled gate, and the gate r
 to vvar through its 1.1 MOhm bias. At ss_hot a 3 us run on the schematic moved 0.24 %
 between the trim bench's window and 3 us and was still moving. It does not matter to a
 PLL, which tracks it, but it is a measurement error of the benches' frequencies.
+
+## Trim over mismatch
+`make trim-mismatch` (doc/runs/trim_mismatch.txt) trims ten fixed-seed mismatch samples at tt
+on the extracted core. Every sample takes band code 6, since the bank and varactor spread
+moves the frequency by well under a band step, and the reach below and above 2.4 GHz stays
+within 61.3 to 61.8 MHz and 89.3 to 92.8 MHz. The amplitude code spreads from 1 to 4 to take
+up the DAC and tail mirror spread, and the trimmed swing lands at 0.752 to 0.787 V with
+6.88 to 7.14 mA of supply current.
