@@ -112,8 +112,13 @@ netlists and of the layout plan.
      - Every steady-state bench starts from the operating point with en high; only the
        startup bench starts from enable. The frequency keeps a slower drift of its own: the
        varactor gates' average moves when the swing builds and recharges through the
-       1.1 MOhm bias with a time constant near 8 us.
-     - ``make settle`` (doc/runs/settle.txt): RESULT_R12
+       1.1 MOhm bias (about 1.1 MOhm times 6.8 pF, 7.5 us).
+     - ``make settle`` (doc/runs/settle.txt, extracted core, trimmed codes, 3 us): swing in
+       the benches' windows within 0.44 % of the 3 us value at ss_hot and 0.29 % at
+       ff_cold; frequency within 0.005 % at ff_cold but 0.143 % at ss_hot, over the 0.05 % the
+       windows are held to, so that item stays in signoff/pending. From an enable step the swing settles
+       within 1 % after 1.84 us (ss_hot) and 1.60 us (ff_cold), the frequency within 1 %
+       after 5 ns.
    * - R13
      - The stress record judged junctions (2.80 V drain to body on the pair) and every
        device at the rails, so no circuit could pass a 1.98 V rule.

@@ -82,6 +82,12 @@ because ngspice has no periodic noise analysis.
 | tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.371 GHz (ff_cold) | extracted core (stretch, unmet) |
 | model_agreement, logic, flow | | | not built yet |
 
+Steady-state benches start with en high in the operating point. From an enable step the
+swing settles within 1 % after 1.84 us at ss_hot and 1.60 us at ff_cold, and the frequency
+within 1 % after 5 ns (`make settle`, doc/runs/settle.txt). The frequency then drifts by
+up to 0.14 % over several microseconds while the varactor gates recharge, which a PLL
+tracks; signoff/pending lists it against the 0.05 % the benches' windows are held to.
+
 The core's DRC is clean in both of signoff's decks and its LVS matches. Its area is
 62,904 um^2 (core.area_um2 of the same run), 240 by 262 um. signoff/pending lists every row
 that is not met and every part of the specification that is not built yet, and CI prints

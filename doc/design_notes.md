@@ -156,8 +156,18 @@ Every steady-state bench now starts that way.
 The frequency has a slower drift of its own. When the swing builds, the varactor's
 non-linear capacitance moves the average of each AC-coupled gate, and the gate recharges
 to vvar through its 1.1 MOhm bias. At ss_hot a 3 us run on the schematic moved 0.24 %
-between the trim bench's window and 3 us and was still moving. It does not matter to a
-PLL, which tracks it, but it is a measurement error of the benches' frequencies.
+between the trim bench's window and 3 us and was still moving. On the extracted core, with
+the smaller varactor and three coupling MIMs a side, `make settle` (doc/runs/settle.txt)
+reads 0.143 % at ss_hot and 0.005 % at ff_cold. A faster gate bias would not help, since
+the error is the size of the shift, not its time constant; a smaller one would need less
+gate swing or a larger coupling capacitor, both of which cost tuning range or band top. A
+PLL tracks the drift, but it is a measurement error of the benches' frequencies (3.4 MHz
+at ss_hot, against 77.9 MHz of reach above 2.4 GHz there), and it stays listed in
+signoff/pending.
+
+From an enable step the swing settles within 1 % of its 3 us value after 1.84 us at ss_hot
+and 1.60 us at ff_cold, and the frequency within 1 % after 5 ns; these are the settling
+figures for the datasheet.
 
 ## Trim over mismatch
 `make trim-mismatch` (doc/runs/trim_mismatch.txt) trims ten fixed-seed mismatch samples at tt
