@@ -21,6 +21,7 @@ build: build/ctrl/ctrl.spice build/layout/core.gds build/extracted/core_merged.s
 
 # the drawn core; magic runs from the root and writes build/layout/core.gds
 build/layout/core.gds: layout/core.tcl
+	mkdir -p build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl > build/layout.log 2>&1 || { cat build/layout.log; exit 1; }
 	test -s $@
 

@@ -44,7 +44,7 @@ in blocks/nittank.spice.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in `make test`,
-as .ci/run ran it on a clean clone. The worst corner is named: the specification's five and
+as .ci/run ran it on a clean clone with an empty HOME (575 s of wall time on 8 cores). The worst corner is named: the specification's five and
 ff_hot_rc_high (fast process, 1.98 V, 125 C, res and cap high), a crossing kept as a corner
 of every row since it once stopped the start-up bench. Each run leaves
 the same tables in build/signoff/nittank/spec/table.md and build/signoff/core/spec/table.md.
