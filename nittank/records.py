@@ -79,8 +79,7 @@ def oxide_peak(waves_by_node, drain, gate, source, body):
 def stress_run(name, header_text, netlist, folder, found, band, amp, tune):
     """Largest oxide voltage among the judged devices and among the rail-only ones, for one run."""
     nodes = sorted({node for _, _, connections in found for node in connections if node != "0"})
-    text = sim.deck("trim.sp", header_text, netlist, [
-        (r"^\.param b0=.*$", f".param {trimbench.parameters(band, amp, tune)}"),
+    text = trimbench.deck(header_text, netlist, band, amp, tune, [
         (r"^\.save .*$", ".save " + " ".join(f"v({node})" for node in nodes)),
         (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes)),
     ])
@@ -132,14 +131,13 @@ BENCH_WINDOWS = {"trim": trimbench.WINDOW, "function": (30e-9, 40e-9)}
 
 def long_run(name, header_text, netlist, folder, band, amp, tune, enable_step):
     replacements = [
-        (r"^\.param b0=.*$", f".param {trimbench.parameters(band, amp, tune)}"),
         (r"^\.save .*$", ".save v(outp) v(outn)"),
         (r"^\.tran .*$", f".tran 4p {SETTLE_STOP:g} 0 4p"),
         (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt v(outp)-v(outn)"),
     ]
     if enable_step:
         replacements.append((r"^ven en_drive 0 .*$", "ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})"))
-    sim.run(sim.deck("trim.sp", header_text, netlist, replacements), name, folder)
+    sim.run(trimbench.deck(header_text, netlist, band, amp, tune, replacements), name, folder)
     return post.transient(folder / f"{name}.txt", 2)
 
 

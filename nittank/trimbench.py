@@ -18,12 +18,15 @@ def parameters(band, amp, tune):
     return " ".join(bits) + f" tune={tune:g}"
 
 
+def deck(header_text, netlist, band, amp, tune, replacements=()):
+    """The trim deck at the given codes and tune voltage, with further line replacements."""
+    return sim.deck("trim.sp", header_text, netlist,
+                    [(r"^\.param b0=.*$", f".param {parameters(band, amp, tune)}"), *replacements])
+
+
 def measure(name, header_text, netlist, folder, band, amp, tune):
     """One transient of the whole circuit; frequency only when the output swings at least 0.3 V."""
-    text = sim.deck("trim.sp", header_text, netlist, [
-        (r"^\.param b0=.*$", f".param {parameters(band, amp, tune)}"),
-        (r"^wrdata trim\.txt", f"wrdata {name}.txt"),
-    ])
+    text = deck(header_text, netlist, band, amp, tune, [(r"^wrdata trim\.txt", f"wrdata {name}.txt")])
     sim.run(text, name, folder)
     time, values = post.transient(folder / f"{name}.txt", 4)
     output, supply, tank = values.T

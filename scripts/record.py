@@ -24,7 +24,8 @@ RECORDS = {
 
 # the crossings and the trim's mismatch samples live in a configuration that CI does not run
 CONFIGS = {"crossings": "scripts/records.toml", "trim-mismatch": "scripts/records.toml"}
-OPTIONS = {"trim-mismatch": ["--samples", "10", "-j", "4"]}
+OPTIONS = {"trim-mismatch": ["--samples", "10"]}
+JOBS = {"trim-mismatch": "4"}
 # figures listed sample by sample, from each sample's own log
 SAMPLE_FIGURES = {"trim-mismatch": ["band_code", "amp_code", "reach_low_mhz", "reach_high_mhz", "swing_pk_v", "idd_ma"]}
 WORKERS = 4
@@ -32,7 +33,8 @@ WORKERS = 4
 
 def run(name, bench, corner):
     out = Path("build/record") / f"{bench}_{corner}"
-    command = ["signoff", "sim", CONFIGS.get(name, CONFIG), bench, "--corner", corner, "--out", str(out), "-j", "1"]
+    command = ["signoff", "sim", CONFIGS.get(name, CONFIG), bench, "--corner", corner, "--out", str(out),
+               "-j", JOBS.get(name, "1")]
     command += OPTIONS.get(name, [])
     done = subprocess.run(command, capture_output=True, text=True)
     logs = sorted(out.glob(f"spec/{bench}/{corner}/*.log"))
