@@ -9,7 +9,7 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q clean
+.PHONY: all setup build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q trim-temperature trim-supply model-sweep trim-yield datasheet clean
 
 all: build
 
@@ -17,7 +17,11 @@ all: build
 setup:
 	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements.txt
 
-build: build/ctrl/ctrl.spice build/layout/core.gds build/extracted/core_merged.spice
+build: build/ctrl/ctrl.spice build/layout/core.gds build/extracted/core_merged.spice build/model/nittank.osdi
+
+build/model/nittank.osdi: model/nittank.va
+	mkdir -p build/model
+	openvaf model/nittank.va -o $@
 
 # the drawn core; magic runs from the root and writes build/layout/core.gds
 build/layout/core.gds: layout/core.tcl
@@ -62,7 +66,7 @@ pending:
 	@cat signoff/pending
 
 # recorded runs, too long for CI; each writes its result, failures too, under doc/runs
-records: varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q
+records: varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q trim-temperature trim-supply model-sweep trim-yield
 
 varactor-cv: build
 	$(PYTHON) scripts/record.py varactor-cv
@@ -90,6 +94,20 @@ trim-mismatch: build
 
 loaded-q: build
 	$(PYTHON) scripts/record.py loaded-q
+
+# a trimmed die at tt over temperature and over supply
+trim-temperature: build
+	$(PYTHON) scripts/record.py trim-temperature
+
+trim-supply: build
+	$(PYTHON) scripts/record.py trim-supply
+
+# the model over every band code and vtune, and the band trim on model dies, at the five corners
+model-sweep: build
+	$(PYTHON) scripts/record.py model-sweep
+
+trim-yield: build
+	$(PYTHON) scripts/record.py trim-yield
 
 clean:
 	rm -rf build

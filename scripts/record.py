@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 CONFIG = "signoff/nittank.toml"
+CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
 CROSSINGS = ["ff_hot_1v62", "ss_cold_1v98", "ss_cold_rc_low", "ss_hot_rc_low", "ff_cold_rc_high", "ff_hot_rc_high"]
 RECORDS = {
     "varactor-cv": ("varactor_cv", ["varactor_cv"], ["tt", "ss_cold", "ff_hot"], ("pair:", "bare:")),
@@ -19,13 +20,18 @@ RECORDS = {
     "loaded-q": ("loaded_q", ["loaded_q"], ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], ("loaded_q:",)),
     "crossings": ("crossings", ["tank", "varactor_cv", "bank", "dac", "stability", "function", "startup"], CROSSINGS, ()),
     "trim-mismatch": ("trim_mismatch", ["trim"], ["tt"], ()),
+    "trim-temperature": ("trim_temperature", ["trim"], ["tt"], ()),
+    "trim-supply": ("trim_supply", ["trim"], ["tt"], ()),
+    "model-sweep": ("model_sweep", ["model_sweep"], CORNERS, ("sweep:",)),
+    "trim-yield": ("trim_yield", ["trim_yield"], CORNERS, ("spread:", "die:")),
 }
 
 
 # the crossings and the trim's mismatch samples live in a configuration that CI does not run
 CONFIGS = {"crossings": "scripts/records.toml", "trim-mismatch": "scripts/records.toml"}
-OPTIONS = {"trim-mismatch": ["--samples", "10"]}
-JOBS = {"trim-mismatch": "4"}
+OPTIONS = {"trim-mismatch": ["--samples", "10"], "trim-temperature": ["--at", "temp=-40,0,27,85,125"],
+           "trim-supply": ["--at", "vdd=1.62,1.8,1.98"]}
+JOBS = {"trim-mismatch": "4", "trim-temperature": "5", "trim-supply": "3"}
 # figures listed sample by sample, from each sample's own log
 SAMPLE_FIGURES = {"trim-mismatch": ["band_code", "amp_code", "reach_low_mhz", "reach_high_mhz", "swing_pk_v", "idd_ma"]}
 WORKERS = 4

@@ -1,0 +1,44 @@
+* Nittank model: the Verilog-A model at given codes and tune, in the trim bench's circuit
+.param vdd=1.8
+.param b0=0 b1=0 b2=0 b3=1 a0=0 a1=0 a2=1 tune=0.9
+
+vsupply supply 0 {vdd}
+rsupply supply vdd 0.1
+iref 0 iref 50u
+rref iref 0 1meg
+vtune tune_drive 0 {tune}
+rtune tune_drive vtune 10k
+
+* The model's tank nodes are internal, so .ic can't reach them: the enable rises at 1 ns
+* instead and the model's start-up kick starts it. Codes through 1 kOhm.
+ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
+ren en_drive en 1k
+vband0 band0_drive 0 {b0*vdd}
+rband0 band0_drive band0 1k
+vband1 band1_drive 0 {b1*vdd}
+rband1 band1_drive band1 1k
+vband2 band2_drive 0 {b2*vdd}
+rband2 band2_drive band2 1k
+vband3 band3_drive 0 {b3*vdd}
+rband3 band3_drive band3 1k
+vamp0 amp0_drive 0 {a0*vdd}
+ramp0 amp0_drive amp0 1k
+vamp1 amp1_drive 0 {a1*vdd}
+ramp1 amp1_drive amp1 1k
+vamp2 amp2_drive 0 {a2*vdd}
+ramp2 amp2_drive amp2 1k
+
+ndut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn nittank_model
+.model nittank_model nittank
+cloadp outp 0 50f
+cloadn outn 0 50f
+
+.tran 4p 30n 0 4p
+
+.control
+pre_osdi ../build/model/nittank.osdi
+set wr_singlescale
+run
+wrdata model.txt v(outp)-v(outn)
+.endc
+.end

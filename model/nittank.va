@@ -1,0 +1,162 @@
+// Nittank behavioural model: the LC oscillator as its equations, with the macro's ports.
+// The tank is the spiral (coupled halves with series loss and own capacitance) across the
+// core's capacitance and loss set by the band code and two AC-coupled varactors on vtune, fed
+// by a cross-coupled pair whose differential current is the tail current limited by tanh.
+// Parameters default to what the model bench's block simulations give at the typical corner;
+// the model bench and the records set them from block simulations at each corner.
+`include "constants.vams"
+`include "disciplines.vams"
+
+module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn);
+    inout vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn;
+    electrical vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn;
+    electrical tp, tn, gate_p, gate_n, tail_on, current_p, current_n;
+
+    // spiral
+    parameter real l_tank = 1.962e-09 from (0:inf);
+    parameter real r_tank = 2.898 from (0:inf);
+    parameter real c_tank = 4.281e-14 from [0:inf);
+    parameter real k_tank = 0.5995 from [0:1);
+    parameter real r_scale = 100 from (0:inf);
+
+    // core at band code 0 without the varactor pair; bank bit steps
+    parameter real c_core = 9.635e-13 from (0:inf);
+    // The followers' input conductance under their load is negative, so g_core can read below zero (ss_hot).
+    parameter real g_core = 2.67e-05;
+    parameter real c_bit0 = 1.4e-13;
+    parameter real c_bit1 = 2.732e-13;
+    parameter real c_bit2 = 5.418e-13;
+    parameter real c_bit3 = 1.082e-12;
+    parameter real g_bit0 = 5.424e-05;
+    parameter real g_bit1 = 9.146e-05;
+    parameter real g_bit2 = 0.0001868;
+    parameter real g_bit3 = 0.0003874;
+
+    // varactor pair: each gate is coupled to its tank node by c_couple and biased to v_gate
+    // through r_gate; each pfet's C against gate-to-well voltage u is a floor and two rising
+    // tanh steps, c_var / 2 * (1 + tanh((u - v_var) / w_var)) each
+    parameter real c_couple = 5.696e-12 from (0:inf);
+    parameter real v_gate = 1.44;
+    parameter real r_gate = 1.1e6 from (0:inf);
+    parameter real c_var0 = 2.636e-13 from [0:inf);
+    parameter real c_var1 = 5.122e-13 from [0:inf);
+    parameter real v_var1 = 0.231;
+    parameter real w_var1 = 0.1479 from (0:inf);
+    parameter real c_var2 = 6.742e-13 from [0:inf);
+    parameter real v_var2 = 0.1199;
+    parameter real w_var2 = 0.9997 from (0:inf);
+
+    // tail current at amplitude code 0 and per bit, at iref = i_ref
+    parameter real i_tail = 0.003961 from (0:inf);
+    parameter real i_bit0 = 0.000316;
+    parameter real i_bit1 = 0.0006301;
+    parameter real i_bit2 = 0.001253;
+    parameter real i_ref = 50e-6 from (0:inf);
+    parameter real r_iref = 1.786e+04 from (0:inf);
+
+    // pair: differential current saturates over about v_knee of tank voltage at pair_gain times
+    // the ideal switched tail current, less a cubic term for the triode region at large swing
+    parameter real v_knee = 0.2166 from (0:inf);
+    parameter real pair_gain = 1.157 from (0:inf);
+    parameter real g_cubic = 7.144e-05;
+    parameter real t_enable = 1e-9 from (0:inf);
+    parameter real q_kick = 2e-15;
+
+    // the core's capacitance beyond the varactors' at large swing (pair, buffer, bank),
+    // c_pair + c_pair2 v^2 across the tank
+    parameter real c_pair = -8.162e-14;
+    parameter real c_pair2 = 1.496e-13;
+
+    // buffer and bias
+    parameter real buffer_gain = 0.8124;
+    parameter real buffer_shift = 0.9254;
+    parameter real r_out = 60 from (0:inf);
+    parameter real i_buffer = 0.001933 from [0:inf);
+    parameter real i_bias = 0.000306 from [0:inf);
+
+    // logic levels
+    parameter real v_logic_width = 0.05 from (0:inf);
+
+    real vhalf, b0, b1, b2, b3, a0, a1, a2, enable, code_cap, code_loss, c_fixed, g_total;
+    real tail_current, v_diff, output_common, l_half;
+
+    analog function real level;
+        input v, threshold, width;
+        real v, threshold, width;
+        level = 0.5 * (1 + tanh((v - threshold) / width));
+    endfunction
+
+    analog function real varactor_charge;
+        input u, base, step1, middle1, width1, step2, middle2, width2;
+        real u, base, step1, middle1, width1, step2, middle2, width2;
+        varactor_charge = base * u + step1 / 2 * (u + width1 * ln(cosh((u - middle1) / width1)))
+                          + step2 / 2 * (u + width2 * ln(cosh((u - middle2) / width2)));
+    endfunction
+
+    analog begin
+        vhalf = V(vdd, vss) / 2;
+
+        // inputs
+        b0 = level(V(band0, vss), vhalf, v_logic_width);
+        b1 = level(V(band1, vss), vhalf, v_logic_width);
+        b2 = level(V(band2, vss), vhalf, v_logic_width);
+        b3 = level(V(band3, vss), vhalf, v_logic_width);
+        a0 = level(V(amp0, vss), vhalf, v_logic_width);
+        a1 = level(V(amp1, vss), vhalf, v_logic_width);
+        a2 = level(V(amp2, vss), vhalf, v_logic_width);
+        enable = level(V(en, vss), vhalf, v_logic_width);
+
+        // tail turn-on, first order
+        I(tail_on, vss) <+ (V(tail_on, vss) - enable) / 1e3;
+        I(tail_on, vss) <+ t_enable / 1e3 * ddt(V(tail_on, vss));
+
+        // tank capacitance and loss
+        code_cap = b0 * c_bit0 + b1 * c_bit1 + b2 * c_bit2 + b3 * c_bit3;
+        code_loss = b0 * g_bit0 + b1 * g_bit1 + b2 * g_bit2 + b3 * g_bit3;
+        c_fixed = c_tank + c_core + c_pair + code_cap;
+        g_total = g_core + code_loss;
+
+        // spiral: two coupled halves from the centre tap at vdd
+        // The common mode sees only l_half (1 - k_tank), which keeps its resonance well above
+        // the second harmonic. Each half's current is the voltage of an inner node over r_scale:
+        // ngspice's XSPICE sets trtol to 1, and inductors written with branch currents then
+        // fail the timestep control at the first edge.
+        l_half = l_tank / (2 * (1 + k_tank));
+        I(tp, vdd) <+ V(current_p, vss) / r_scale;
+        I(vdd, tn) <+ V(current_n, vss) / r_scale;
+        I(current_p, vss) <+ (l_half * ddt(V(current_p, vss)) + k_tank * l_half * ddt(V(current_n, vss))
+                              + r_tank / 2 * V(current_p, vss) - r_scale * V(tp, vdd)) / r_scale / r_scale;
+        I(current_n, vss) <+ (l_half * ddt(V(current_n, vss)) + k_tank * l_half * ddt(V(current_p, vss))
+                              + r_tank / 2 * V(current_n, vss) - r_scale * V(vdd, tn)) / r_scale / r_scale;
+
+        // core across the tank
+        v_diff = V(tp, tn);
+        I(tp, tn) <+ ddt(c_fixed * v_diff + c_pair2 * pow(v_diff, 3) / 3) + g_total * v_diff;
+
+        // varactors, each gate floating on its coupling capacitor, so a large swing moves the
+        // gate's mean as in the pfets
+        I(tp, gate_p) <+ c_couple * ddt(V(tp, gate_p));
+        I(tn, gate_n) <+ c_couple * ddt(V(tn, gate_n));
+        I(gate_p, vtune) <+ ddt(varactor_charge(V(gate_p, vtune), c_var0, c_var1, v_var1, w_var1, c_var2, v_var2, w_var2));
+        I(gate_n, vtune) <+ ddt(varactor_charge(V(gate_n, vtune), c_var0, c_var1, v_var1, w_var1, c_var2, v_var2, w_var2));
+        I(gate_p, vss) <+ (V(gate_p, vss) - v_gate) / r_gate;
+        I(gate_n, vss) <+ (V(gate_n, vss) - v_gate) / r_gate;
+
+        // pair
+        tail_current = (i_tail + a0 * i_bit0 + a1 * i_bit1 + a2 * i_bit2) * V(iref, vss) / (i_ref * r_iref) * V(tail_on, vss);
+        I(tp, tn) <+ -pair_gain * tail_current / 2 * tanh(v_diff / v_knee) + g_cubic * pow(v_diff, 3);
+
+        // The real pair starts from mismatch and noise; a small charge kicked across the
+        // tank as the tail turns on stands in for them, so a model run needs no initial condition.
+        I(tp, tn) <+ q_kick * ddt(V(tail_on, vss));
+
+        // supply and reference
+        I(vdd, vss) <+ tail_current + i_buffer * V(tail_on, vss) + i_bias;
+        I(iref, vss) <+ V(iref, vss) / r_iref;
+
+        // followers
+        output_common = V(vdd, vss) - buffer_shift;
+        I(outp, vss) <+ (V(outp, vss) - output_common - buffer_gain * V(tp, vdd)) / r_out;
+        I(outn, vss) <+ (V(outn, vss) - output_common - buffer_gain * V(tn, vdd)) / r_out;
+    end
+endmodule

@@ -1,0 +1,447 @@
+"""Model bench: the Verilog-A model's parameters from block simulations, and its frequency against the transistors."""
+
+import argparse
+import concurrent.futures
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+from scipy import optimize
+
+from . import post, sim, trim, trimbench, waves
+
+ROOT = sim.ROOT
+OSDI = ROOT / "build" / "model" / "nittank.osdi"
+BAND_CODES = (0, 7, 8, 15)
+AMPLITUDE_CODE = 4
+TANK_FREQUENCIES = np.linspace(1.8e9, 3.2e9, 15)
+# the pair's describing function: the trimmed frequency and about the trimmed tank swing
+PAIR_FREQUENCY = 2.4e9
+PAIR_SWINGS = (1.0, 1.5)
+SINE_TUNE = 0.9
+WINDOW = trimbench.WINDOW
+WORKERS = 2
+
+
+class ModelError(RuntimeError):
+    """A block simulation or the model run gave no usable parameter or figure."""
+
+
+# tank
+
+TANK_DECK = """* Nittank model parameters: differential and common-mode impedance of the spiral
+.include {netlist}
+xtank p n ct 0 tank
+vct ct 0 0
+idrive n p dc 0 ac 1
+icommon_p 0 p dc 0 ac 0
+icommon_n 0 n dc 0 ac 0
+.control
+set wr_singlescale
+ac lin {count} {start:g} {stop:g}
+wrdata model_tank.txt v(p) - v(n)
+alter idrive acmag = 0
+alter icommon_p acmag = 1
+alter icommon_n acmag = 1
+ac lin 1 2.4g 2.4g
+wrdata model_tank_common.txt v(p)
+.endc
+.end
+"""
+
+
+def tank_parameters(header_text, netlist, folder):
+    """L, series R and own C of the spiral, fitted to its differential impedance around the band."""
+    text = TANK_DECK.format(netlist=netlist, count=len(TANK_FREQUENCIES), start=TANK_FREQUENCIES[0], stop=TANK_FREQUENCIES[-1])
+    title, body = text.split("\n", 1)
+    sim.run(f"{title}\n{header_text}\n{body}", "model_tank", folder)
+    table = post.read_table(Path(folder) / "model_tank.txt", 3)
+    frequency, admittance = table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2])
+    omega = 2 * np.pi * frequency
+
+    def residual(values):
+        inductance, resistance, capacitance = values * [1e-9, 1, 1e-15]
+        fitted = 1 / (resistance + 1j * omega * inductance) + 1j * omega * capacitance
+        error = (fitted - admittance) / np.abs(admittance)
+        return np.concatenate([error.real, error.imag])
+
+    found = optimize.least_squares(residual, [2.0, 3.0, 20.0], x_scale=[1, 1, 10])
+    inductance, resistance, capacitance = found.x * [1e-9, 1, 1e-15]
+    if not found.success or np.max(np.abs(found.fun)) > 0.02 or min(inductance, resistance) <= 0:
+        raise ModelError(f"the spiral's impedance does not fit L, R and C (worst error {np.max(np.abs(found.fun)):.3g})")
+
+    # Each half with both ends' common-mode current sees l_half (1 - k); differentially 2 l_half (1 + k).
+    common = np.loadtxt(Path(folder) / "model_tank_common.txt", ndmin=2)
+    if common.shape != (1, 3) or not np.all(np.isfinite(common)):
+        raise ModelError(f"model_tank_common.txt holds {common.shape} values, not one frequency and one complex voltage")
+    common = common[0]
+    common_inductance = common[2] / (2 * np.pi * common[0])
+    ratio = common_inductance / inductance
+    coupling = (1 - 2 * ratio) / (1 + 2 * ratio)
+    if not 0 <= coupling < 1:
+        raise ModelError(f"the spiral's halves read a coupling of {coupling:.3g}")
+    return {"l_tank": inductance, "r_tank": resistance, "c_tank": max(capacitance, 0.0), "k_tank": coupling}
+
+
+# core, tail and supply
+
+def varactor_shape(values, gate):
+    """A pfet's C against gate-to-well voltage: a floor and two rising tanh steps."""
+    base, sharp, sharp_middle, sharp_width, broad, broad_middle, broad_width = values
+    return (base + sharp / 2 * (1 + np.tanh((gate - sharp_middle) / sharp_width))
+            + broad / 2 * (1 + np.tanh((gate - broad_middle) / broad_width)))
+
+
+def varactor_fit(gate, capacitance):
+    """The pfet's C(u) as a floor and two rising tanh steps, a sharp one where the curve is steepest and a broad one."""
+    order = np.argsort(gate)
+    gate, picofarads = gate[order], capacitance[order] * 1e12
+    steepest = gate[np.argmax(np.diff(picofarads))] + (gate[1] - gate[0]) / 2
+    span = picofarads.max() - picofarads.min()
+    lower = [0, 0, gate[0] - 1, 0.02, 0, gate[0] - 3, 0.05]
+    upper = [100, 100, gate[-1] + 1, 2, 100, gate[-1] + 3, 5]
+    best = None
+    for broad_width in (0.4, 0.8, 1.5):
+        start = [picofarads.min(), 0.7 * span, steepest, 0.1, 0.3 * span, steepest + 0.3, broad_width]
+        found = optimize.least_squares(lambda values: varactor_shape(values, gate) - picofarads, start, bounds=(lower, upper))
+        if found.success and (best is None or found.cost < best.cost):
+            best = found
+    worst = np.max(np.abs(varactor_shape(best.x, gate) - picofarads)) if best else np.inf
+    if worst > 0.03 * span:
+        raise ModelError(f"the varactor's C(u) does not fit two tanh steps (worst {worst * 1e3:.3g} fF of {span * 1e3:.3g} fF)")
+    return best.x * [1e-12, 1e-12, 1, 1, 1e-12, 1, 1]
+
+
+def varactor_split(capacitance, coupling):
+    """Coupling capacitor, the rest of the core, and each pfet's C, from the tune sweep.
+
+    With c_couple in series with the pfet's C_v on each side, the differential capacitance is
+    C_rest + c_couple (1 - coupling) / 2 and coupling = c_couple / (c_couple + C_v).
+    """
+    slope, rest = np.polyfit(1 - coupling, capacitance, 1)
+    couple = 2 * slope
+    residual = np.max(np.abs(rest + slope * (1 - coupling) - capacitance))
+    if not couple > 0 or residual > 0.01 * (capacitance.max() - capacitance.min()):
+        raise ModelError(f"the tune sweep does not read as a coupling capacitor in series with the varactor "
+                         f"(c_couple {couple * 1e12:.3g} pF, worst {residual * 1e15:.3g} fF)")
+    return couple, rest, couple * (1 / coupling - 1)
+
+
+def fundamental(folder, name, frequency, swing):
+    """Capacitance and conductance that the core shows at the sine's fundamental, over its last five cycles."""
+    table = post.read_table(Path(folder) / name, 3)
+    time, current = table[:, 0], -(table[:, 1] - table[:, 2]) / 2
+    last = time >= time[-1] - 5 / frequency
+    time, current = time[last], current[last]
+    omega = 2 * np.pi * frequency
+    span = time[-1] - time[0]
+    in_phase = np.trapezoid(current * np.sin(omega * time), time) * 2 / span
+    quadrature = np.trapezoid(current * np.cos(omega * time), time) * 2 / span
+    return quadrature / (omega * swing), in_phase / swing
+
+
+def tanh_fundamental(swing, knee):
+    """Fundamental of tanh(swing sin(theta) / knee), as a fraction of its unit square wave's 4 / pi."""
+    theta = np.linspace(0, np.pi, 2001)
+    return np.trapezoid(np.tanh(swing * np.sin(theta) / knee) * np.sin(theta), theta) / 2
+
+
+def pair_current(swing, tail, gain, knee, cubic):
+    """Fundamental of the model pair's current, gain tail / 2 tanh(v / knee) less cubic v^3, at a sine of the given swing."""
+    return gain * tail / 2 * (4 / np.pi) * tanh_fundamental(swing, knee) - 0.75 * cubic * swing**3
+
+
+def pair_parameters(small_signal, tail, large_signal):
+    """v_knee, pair_gain and g_cubic so that the model's pair matches the transistors' small-signal
+    conductance and their fundamental current at two swings (large_signal: {swing: conductance})."""
+    (low, low_conductance), (high, high_conductance) = sorted(large_signal.items())
+
+    def shape(gain):
+        knee = gain * tail / 2 / small_signal
+        cubic = (pair_current(low, tail, gain, knee, 0) - low_conductance * low) / (0.75 * low**3)
+        return knee, cubic
+
+    def mismatch(gain):
+        knee, cubic = shape(gain)
+        return pair_current(high, tail, gain, knee, cubic) - high_conductance * high
+
+    if not mismatch(0.2) * mismatch(5) < 0:
+        raise ModelError(f"no pair gain matches {low_conductance * 1e3:.3g} mS at {low} V and {high_conductance * 1e3:.3g} mS at {high} V")
+    gain = optimize.brentq(mismatch, 0.2, 5)
+    knee, cubic = shape(gain)
+    return knee, gain, cubic
+
+
+def fundamental_pair(folder):
+    """The core's capacitance with the pair on, and the conductance that the pair adds, at each swing of the sine runs."""
+    found = {}
+    for swing in PAIR_SWINGS:
+        on = fundamental(folder, f"model_swing_on_{swing:.1f}", PAIR_FREQUENCY, swing)
+        off = fundamental(folder, f"model_swing_off_{swing:.1f}", PAIR_FREQUENCY, swing)
+        found[swing] = (on[0], off[1] - on[1])
+    return found
+
+
+def model_varactor(parameters, swing, tune):
+    """Differential capacitance of the model's varactor pair at the fundamental of a sine of the given swing.
+
+    Each side's charge passes the coupling capacitor and the pfet in series, so the gate moves by x
+    where c_couple (v - x) = Q(u + x) - Q(u).
+    """
+    names = ("c_var0", "c_var1", "v_var1", "w_var1", "c_var2", "v_var2", "w_var2")
+    values = [parameters[name] for name in names]
+    scaled = [value * 1e12 if name.startswith("c_") else value for name, value in zip(names, values)]
+    couple = parameters["c_couple"] * 1e12
+    start = parameters["v_gate"] - tune
+
+    def charge(u):
+        base, sharp, sharp_middle, sharp_width, broad, broad_middle, broad_width = scaled
+        return (base * u + sharp / 2 * (u + sharp_width * np.log(np.cosh((u - sharp_middle) / sharp_width)))
+                + broad / 2 * (u + broad_width * np.log(np.cosh((u - broad_middle) / broad_width))))
+
+    theta = np.linspace(0, 2 * np.pi, 721)[:-1]
+    node = swing / 2 * np.sin(theta)
+    charges = []
+    for v in node:
+        step = optimize.brentq(lambda x: couple * (v - x) - (charge(start + x) - charge(start)), -abs(v) - 1, abs(v) + 1)
+        charges.append(couple * (v - step))
+    side = 2 * np.mean(np.array(charges) * np.sin(theta)) / (swing / 2)
+    return side / 2 * 1e-12
+
+
+def large_signal_capacitance(parameters, pair):
+    """c_pair and c_pair2: the core's capacitance beyond the model's own at each swing, as c_pair + c_pair2 v^2."""
+    excess = {swing: found[0] - parameters["c_core"] - model_varactor(parameters, swing, SINE_TUNE)
+              for swing, found in pair.items()}
+    (low, low_excess), (high, high_excess) = sorted(excess.items())
+    square = (high_excess - low_excess) / ((high**2 - low**2) / 4)
+    return low_excess - square * low**2 / 4, square
+
+
+def block_parameters(header_text, netlist, folder, vdd):
+    outputs = ["model_core.txt", "model_tune.txt", "model_tail.txt"]
+    outputs += [f"model_swing_{state}_{swing:.1f}" for state in ("on", "off") for swing in PAIR_SWINGS]
+    for name in outputs:
+        (Path(folder) / name).unlink(missing_ok=True)
+    tunes = " ".join(f"{tune:.2g}" for tune in np.arange(0, vdd + 0.01, 0.1))
+    sim.run(sim.deck("model_blocks.sp", header_text, netlist, [(r"^foreach tune .*$", f"foreach tune {tunes}")]),
+            "model_blocks", folder)
+    core = post.read_table(Path(folder) / "model_core.txt", 4)
+    tune = post.read_table(Path(folder) / "model_tune.txt", 4)
+    tail = post.read_table(Path(folder) / "model_tail.txt", 7)
+    if len(core) != 10 or len(tail) != 4 or len(tune) != len(tunes.split()):
+        raise ModelError(f"model_blocks wrote {len(core)} core, {len(tune)} tune and {len(tail)} tail rows")
+
+    # The pair's balanced capacitance is left out: in oscillation each side is off or in
+    # triode for most of the cycle (doc/design_notes.md).
+    on, off = core[:5], core[5:]
+    capacitance, loss = off[:, 1], off[:, 2]
+    itail, isupply, ibuffer, viref, vout, vgate = tail[:, 1:].T
+    couple, rest, varactor = varactor_split(tune[:, 2], tune[:, 3])
+    base, sharp, sharp_middle, sharp_width, broad, broad_middle, broad_width = varactor_fit(vgate[0] - tune[:, 1], varactor)
+    code4_tail = itail[3]
+    pair = fundamental_pair(folder)
+    knee, gain, cubic = pair_parameters(off[0, 2] - on[0, 2], code4_tail, {swing: found[1] for swing, found in pair.items()})
+    parameters = {
+        "c_core": rest,
+        "g_core": loss[0],
+        "c_couple": couple,
+        "v_gate": vgate[0],
+        "c_var0": base,
+        "c_var1": sharp,
+        "v_var1": sharp_middle,
+        "w_var1": sharp_width,
+        "c_var2": broad,
+        "v_var2": broad_middle,
+        "w_var2": broad_width,
+        "i_tail": itail[0],
+        "r_iref": viref[0] / 50e-6,
+        "v_knee": knee,
+        "pair_gain": gain,
+        "g_cubic": cubic,
+        "buffer_gain": on[0, 3],
+        "buffer_shift": vdd - vout[0],
+        "i_buffer": ibuffer[0],
+        "i_bias": isupply[0],
+    }
+    for bit in range(4):
+        parameters[f"c_bit{bit}"] = capacitance[bit + 1] - capacitance[0]
+        parameters[f"g_bit{bit}"] = loss[bit + 1] - loss[0]
+    for bit in range(3):
+        parameters[f"i_bit{bit}"] = itail[bit + 1] - itail[0]
+    parameters["c_pair"], parameters["c_pair2"] = large_signal_capacitance(parameters, pair)
+    if parameters["v_knee"] <= 0 or min(itail) <= 0:
+        raise ModelError(f"block parameters out of range: {parameters}")
+    return parameters
+
+
+# the model's own run
+
+def model_card(parameters):
+    values = " ".join(f"{name}={value:.6g}" for name, value in parameters.items())
+    return f".model nittank_model nittank {values}"
+
+
+def model_frequency(parameters, folder, band, amp, tune, vdd, name):
+    """One transient of the model in the trim bench's circuit: frequency and swing, the frequency only
+    when the output swings at least 0.3 V. The model needs none of the kit's device models."""
+    text = (ROOT / "benches" / "model.sp").read_text()
+    title, body = text.split("\n", 1)
+    replacements = [
+        (".param vdd=1.8", f".param vdd={vdd:g}"),
+        (".param b0=0 b1=0 b2=0 b3=1 a0=0 a1=0 a2=1 tune=0.9", f".param {trimbench.parameters(band, amp, tune)}"),
+        (".model nittank_model nittank", model_card(parameters)),
+        ("pre_osdi ../build/model/nittank.osdi", f"pre_osdi {OSDI}"),
+        ("wrdata model.txt", f"wrdata {name}.txt"),
+    ]
+    for old, new in replacements:
+        if body.count(old) != 1:
+            raise ModelError(f"benches/model.sp does not hold {old!r} once")
+        body = body.replace(old, new)
+    sim.run(f"{title}\n{body}", name, folder)
+    time, values = post.transient(Path(folder) / f"{name}.txt", 2)
+    return waves.live_frequency(time, values[:, 0], *WINDOW)
+
+
+def corner_parameters(header_text, netlist, folder, vdd):
+    parameters = tank_parameters(header_text, netlist, folder)
+    parameters.update(block_parameters(header_text, netlist, folder, vdd))
+    return parameters
+
+
+# records: the model over every code and vtune, and the trim on many model dies
+
+def sweep():
+    """Frequency and swing of the model at every band code over vtune 0 to vdd, at the corner."""
+    header, netlist, folder = sim.environment_paths()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    parameters = corner_parameters(sim.header_at(header), netlist, folder, vdd)
+    tunes = np.round(np.arange(0, vdd + 0.01, 0.1), 2)
+    points = [(band, tune) for band in range(16) for tune in tunes]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        found = list(pool.map(lambda point: model_frequency(parameters, folder, point[0], AMPLITUDE_CODE, point[1], vdd,
+                                                            f"sweep_{point[0]}_{point[1]:g}"), points))
+    table = {}
+    for (band, tune), (frequency, swing) in zip(points, found):
+        table[band, tune] = frequency
+        print(f"sweep: band={band} vtune={tune:.1f} f_ghz={frequency / 1e9:.4f} swing_pk_v={swing:.3f}")
+
+    # tuning gain at mid-rail, and the band's ends
+    middle = min(tunes, key=lambda tune: abs(tune - vdd / 2))
+    kvco = [(table[band, middle + 0.1] - table[band, middle - 0.1]) / 0.2 / 1e6 for band in range(16)]
+    print(f"f_min_ghz = {min(table.values()) / 1e9:.4f}")
+    print(f"f_max_ghz = {max(table.values()) / 1e9:.4f}")
+    print(f"kvco_mid_min_mhz_per_v = {min(kvco):.1f}")
+    print(f"kvco_mid_max_mhz_per_v = {max(kvco):.1f}")
+    return 0
+
+
+YIELD_DIES = 100
+YIELD_SAMPLES = 10
+YIELD_SEED = 7
+SPREAD = ("c_core", "c_bit0", "c_bit1", "c_bit2", "c_bit3", "c_var1", "v_var1", "c_var2", "v_var2",
+          "i_tail", "i_bit0", "i_bit1", "i_bit2")
+REACH = {"wide": (0.3, 1.5), "stretch": (0.5, 1.3)}
+
+
+def mismatch_header(header_text, seed):
+    """The header with the kit's mismatch switched on and its own seed, as signoff sets a mismatch sample."""
+    text, switched = re.subn(r"(?m)^\.param MC_MM_SWITCH=0$", ".param MC_MM_SWITCH=1", header_text)
+    text, seeded = re.subn(r"(?m)^\.option seed=\S+", f".option seed={seed}", text)
+    if switched != 1 or seeded != 1:
+        raise ModelError("the header has no MC_MM_SWITCH or seed line to set")
+    return text
+
+
+def trim_yield():
+    """Band trim at 27 C and 1.8 V on model dies spread as the mismatch samples, then the tune reach at the corner."""
+    header, netlist, folder = sim.environment_paths()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    at_trim = sim.header_at(header, trimbench.TRIM_TEMPERATURE, trimbench.TRIM_VDD)
+    nominal_trim = corner_parameters(at_trim, netlist, folder, trimbench.TRIM_VDD)
+    nominal_corner = corner_parameters(sim.header_at(header), netlist, folder, vdd)
+
+    # spread of the bank, varactor and tail over mismatch samples at the trim's conditions
+    samples = []
+    for seed in range(1, YIELD_SAMPLES + 1):
+        found = block_parameters(mismatch_header(at_trim, seed), netlist, folder, trimbench.TRIM_VDD)
+        samples.append([found[name] for name in SPREAD])
+    samples = np.array(samples)
+    sigma = samples.std(axis=0, ddof=1)
+    for name, value, deviation in zip(SPREAD, samples.mean(axis=0), sigma):
+        print(f"spread: {name} mean={value:.5g} sigma={deviation:.3g}")
+
+    generator = np.random.default_rng(YIELD_SEED)
+    offsets = generator.normal(size=(YIELD_DIES, len(SPREAD))) * sigma
+
+    def die(index):
+        shifted = dict(zip(SPREAD, offsets[index]))
+        at_trim_die = {name: value + shifted.get(name, 0.0) for name, value in nominal_trim.items()}
+        at_corner_die = {name: value + shifted.get(name, 0.0) for name, value in nominal_corner.items()}
+        probes = [(code, model_frequency(at_trim_die, folder, code, AMPLITUDE_CODE, trim.TUNE_POINT_V,
+                                         trimbench.TRIM_VDD, f"die{index}_band{code}")[0]) for code in trim.BAND_PROBES]
+        band = trim.band_code(probes)
+        reach = {tune: model_frequency(at_corner_die, folder, band, AMPLITUDE_CODE, tune, vdd, f"die{index}_tune{tune:g}")[0]
+                 for pair in REACH.values() for tune in pair}
+        return band, reach
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        dies = list(pool.map(die, range(YIELD_DIES)))
+    met = {name: 0 for name in REACH}
+    for index, (band, reach) in enumerate(dies):
+        line = " ".join(f"f{tune:g}v={frequency / 1e9:.4f}" for tune, frequency in reach.items())
+        print(f"die: {index} band={band} {line}")
+        for name, (low, high) in REACH.items():
+            met[name] += reach[low] <= trim.TARGET_FREQUENCY_HZ <= reach[high]
+    print(f"dies = {YIELD_DIES}")
+    print(f"reach_wide_dies = {met['wide']}")
+    print(f"reach_stretch_dies = {met['stretch']}")
+    return 0
+
+
+def agreement():
+    header, netlist, folder = sim.environment_paths()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    at_corner = sim.header_at(header)
+    parameters = corner_parameters(at_corner, netlist, folder, vdd)
+    for name, value in parameters.items():
+        print(f"# {name} = {value:.6g}")
+
+    points = {f"f_code{code}": (code, AMPLITUDE_CODE, vdd / 2) for code in BAND_CODES}
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        transistors = {name: pool.submit(trimbench.measure, name, at_corner, netlist, folder, *point)
+                       for name, point in points.items()}
+        transistors = {name: future.result()["frequency"] for name, future in transistors.items()}
+    model = {name: model_frequency(parameters, folder, *point, vdd, f"model_{name}") for name, point in points.items()}
+
+    errors = []
+    for name in points:
+        frequency, swing = model[name]
+        error = abs(frequency - transistors[name]) / transistors[name] * 100
+        errors.append(error)
+        print(f"{name}_transistors_ghz = {transistors[name] / 1e9:.6g}")
+        print(f"{name}_model_ghz = {frequency / 1e9:.6g}")
+        print(f"{name}_model_swing_pk_v = {swing:.4g}")
+        print(f"{name}_error_pct = {error:.4g}")
+    print(f"freq_error_pct = {max(errors):.4g}")
+    return 0
+
+
+COMMANDS = {"agreement": agreement, "sweep": sweep, "trim-yield": trim_yield}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("command", nargs="?", default="agreement", choices=sorted(COMMANDS))
+    options = parser.parse_args(argv)
+    try:
+        return COMMANDS[options.command]()
+    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, ModelError, KeyError, ValueError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -176,3 +176,36 @@ moves the frequency by well under a band step, and the reach below and above 2.4
 within 61.3 to 61.8 MHz and 89.3 to 92.8 MHz. The amplitude code spreads from 1 to 4 to take
 up the DAC and tail mirror spread, and the trimmed swing lands at 0.752 to 0.787 V with
 6.88 to 7.14 mA of supply current.
+
+## Model frequency against the extracted core
+The Verilog-A model (model/nittank.va) took three tries to come within 2 % of the
+transistors at every band code, all at tt against the model bench's transistor runs.
+
+The first model took the core's capacitance from an AC run with the pair balanced and on.
+It read 1.2 % low at band codes 7 and 8. Driving the core with a 1 V differential sine at
+2.4 GHz showed why: in oscillation each pair device is off or in triode for most of the
+cycle, and the pair then adds about 50 fF less than the balanced pair does, a little less
+even than the pair turned off. We now take the pair-off AC capacitance and add the pair's
+large-signal share from the sine runs.
+
+The second model put the spiral's two halves uncoupled on the centre tap. The common mode
+then saw 1 nH a side against the varactors and resonated near the second harmonic. At band
+code 0 the swing and the frequency jumped as vtune moved (2.999, 3.033, then 2.946 GHz at
+0.6, 0.7 and 0.8 V). The halves are now coupled with the spiral's own k, which the model
+bench reads from a common-mode AC run (0.5995 at tt against the tank model's 0.6).
+
+The third model tied each varactor gate to its tank node through a fixed divider and read
+5 % too much fall of the varactor's capacitance at large swing, so band code 0 came out
+2.4 % high. Each gate is now its own node, on its coupling capacitor and 1.1 MOhm bias,
+and each pfet's own C(u) comes from the tune sweep, where the share of the swing on the
+gate gives c_couple (5.70 pF at tt) and the pfet's C. The sine runs at 1.0 and 1.5 V show
+that the rest of the core gains capacitance as the swing grows, which offsets most of the
+varactor's fall; the model carries it as c_pair + c_pair2 v^2 across the tank. The pair's
+current is matched to the sine runs' fundamental at both swings.
+
+Two traps of OpenVAF in ngspice came up on the way. XSPICE sets trtol to 1, and an inductor
+written as V <+ L ddt(I) or a capacitance written as C(code) * ddt(V) then stopped the
+logic bench at its first edge (timestep too small on an implicit equation). The inductors
+now carry their current as an inner node's voltage and every capacitance is a charge under
+ddt. The model's inner nodes also can't take .ic, so the model bench starts the model from
+an enable edge, with a small charge kick standing in for the pair's mismatch and noise.
