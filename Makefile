@@ -109,5 +109,10 @@ model-sweep: build
 trim-yield: build
 	$(PYTHON) scripts/record.py trim-yield
 
+# the datasheet's plots, from doc/runs and the last signoff run in build/signoff
+datasheet:
+	$(PYTHON) -m pip install --quiet --no-cache-dir --disable-pip-version-check -r requirements-doc.txt
+	$(PYTHON) scripts/datasheet_plots.py
+
 clean:
 	rm -rf build

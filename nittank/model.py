@@ -323,16 +323,16 @@ def sweep():
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         found = list(pool.map(lambda point: model_frequency(parameters, folder, point[0], AMPLITUDE_CODE, point[1], vdd,
                                                             f"sweep_{point[0]}_{point[1]:g}"), points))
-    table = {}
+    table = np.empty((16, len(tunes)))
     for (band, tune), (frequency, swing) in zip(points, found):
-        table[band, tune] = frequency
+        table[band, np.searchsorted(tunes, tune)] = frequency
         print(f"sweep: band={band} vtune={tune:.1f} f_ghz={frequency / 1e9:.4f} swing_pk_v={swing:.3f}")
 
     # tuning gain at mid-rail, and the band's ends
-    middle = min(tunes, key=lambda tune: abs(tune - vdd / 2))
-    kvco = [(table[band, middle + 0.1] - table[band, middle - 0.1]) / 0.2 / 1e6 for band in range(16)]
-    print(f"f_min_ghz = {min(table.values()) / 1e9:.4f}")
-    print(f"f_max_ghz = {max(table.values()) / 1e9:.4f}")
+    middle = np.argmin(np.abs(tunes - vdd / 2))
+    kvco = (table[:, middle + 1] - table[:, middle - 1]) / (tunes[middle + 1] - tunes[middle - 1]) / 1e6
+    print(f"f_min_ghz = {table.min() / 1e9:.4f}")
+    print(f"f_max_ghz = {table.max() / 1e9:.4f}")
     print(f"kvco_mid_min_mhz_per_v = {min(kvco):.1f}")
     print(f"kvco_mid_max_mhz_per_v = {max(kvco):.1f}")
     return 0

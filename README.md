@@ -121,17 +121,23 @@ Two commands do the whole set-up on a fresh machine with the tools below on PATH
 
 Both install the Python packages of requirements.txt (scipy, scikit-rf, pytest) and run
 `make build` first, which synthesises ctrl from rtl/ctrl.sv, draws the core with Magic
-from layout/core.tcl (build/layout/core.gds), extracts it with `signoff extract` and
-merges each transistor's fingers into one device for the whole-circuit benches
-(scripts/merge_fingers.py). The recorded runs, too long for CI, are make targets that
+from layout/core.tcl (build/layout/core.gds), extracts it with `signoff extract`, merges
+each transistor's fingers into one device for the whole-circuit benches
+(scripts/merge_fingers.py) and compiles the Verilog-A model with OpenVAF
+(build/model/nittank.osdi). The recorded runs, too long for CI, are make targets that
 write their results, failures too, under doc/runs: `make varactor-cv`, `make tune-sweep`,
-`make startup-pair`, `make bias-step`, `make stress`, `make settle`, `make crossings` and
-`make trim-mismatch`. The crossings and the trim's mismatch samples use
-scripts/records.toml, which adds corners and a sampled row to the sign-off configuration
-and which CI does not run.
+`make startup-pair`, `make bias-step`, `make stress`, `make settle`, `make crossings`,
+`make trim-mismatch`, `make loaded-q`, `make trim-temperature`, `make trim-supply`, and
+on the model `make model-sweep` and `make trim-yield`. The crossings and the trim's
+mismatch samples use scripts/records.toml, which adds corners and a sampled row to the
+sign-off configuration and which CI does not run. `make datasheet` draws the datasheet's
+plots from the recorded runs and the last signoff run (it needs matplotlib, from
+requirements-doc.txt).
 
-Required tools: ngspice 45, Yosys with read_slang, Magic with the SKY130 kit under
-$PDK_ROOT, Python 3.11 with numpy, and `signoff`, the project's sign-off command. signoff
+Required tools: ngspice 45 with its d_cosim code model and Icarus Verilog (the logic
+bench), Icarus Verilog 13, OpenVAF, Yosys with read_slang, Magic with the SKY130 kit under
+$PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with its sky130hd platform, Python 3.11
+with numpy, and `signoff`, the project's sign-off command. signoff
 runs every bench at each corner, checks the core's DRC and LVS and compares the locked
 limits. Only its last line SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything
 that failed is on the pending list.
@@ -143,8 +149,10 @@ that failed is on the pending list.
 | blocks | one SPICE subcircuit a block; bank.spice is written by scripts/bank_gen.py |
 | layout | core.tcl, the Magic script that draws the core from the kit's device generators |
 | rtl | ctrl.sv, synthesised by scripts/ctrl_synth.tcl and netlisted by scripts/ctrl_spice.py |
-| benches | ngspice decks of the benches |
-| nittank | inductor extractor, trim procedure, waveform figures, phase-noise estimate, command benches |
+| model | nittank.va, the Verilog-A model with the macro's ports |
+| flow | the stock OpenROAD flow's configuration, constraints and timing script for ctrl (scripts/flow.py runs it) |
+| benches | ngspice decks of the benches, and ctrl's reset test and d_cosim wrapper |
+| nittank | inductor extractor, trim procedure, waveform figures, phase-noise estimate, model and logic benches, command benches |
 | signoff | the locked limits, the configurations of the whole circuit and of the drawn core, and the pending list |
 | tests | pytest tests, their cases and the planted faults |
-| doc | design review, design notes and recorded runs |
+| doc | datasheet, design review, design notes, recorded runs and plots |
