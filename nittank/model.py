@@ -16,7 +16,6 @@ ROOT = sim.ROOT
 OSDI = ROOT / "build" / "model" / "nittank.osdi"
 BAND_CODES = (0, 7, 8, 15)
 AMPLITUDE_CODE = 4
-TANK_FREQUENCIES = np.linspace(1.8e9, 3.2e9, 15)
 # the pair's describing function: the trimmed frequency and about the trimmed tank swing
 PAIR_FREQUENCY = 2.4e9
 PAIR_SWINGS = (1.0, 1.5)
@@ -31,32 +30,9 @@ class ModelError(RuntimeError):
 
 # tank
 
-TANK_DECK = """* Nittank model parameters: differential and common-mode impedance of the spiral
-.include {netlist}
-xtank p n ct 0 tank
-vct ct 0 0
-idrive n p dc 0 ac 1
-icommon_p 0 p dc 0 ac 0
-icommon_n 0 n dc 0 ac 0
-.control
-set wr_singlescale
-ac lin {count} {start:g} {stop:g}
-wrdata model_tank.txt v(p) - v(n)
-alter idrive acmag = 0
-alter icommon_p acmag = 1
-alter icommon_n acmag = 1
-ac lin 1 2.4g 2.4g
-wrdata model_tank_common.txt v(p)
-.endc
-.end
-"""
-
-
 def tank_parameters(header_text, netlist, folder):
-    """L, series R and own C of the spiral, fitted to its differential impedance around the band."""
-    text = TANK_DECK.format(netlist=netlist, count=len(TANK_FREQUENCIES), start=TANK_FREQUENCIES[0], stop=TANK_FREQUENCIES[-1])
-    title, body = text.split("\n", 1)
-    sim.run(f"{title}\n{header_text}\n{body}", "model_tank", folder)
+    """L, series R and own C of the spiral, fitted to its differential impedance around the band, and its halves' coupling."""
+    sim.run(sim.deck("model_tank.sp", header_text, netlist), "model_tank", folder)
     table = post.read_table(Path(folder) / "model_tank.txt", 3)
     frequency, admittance = table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2])
     omega = 2 * np.pi * frequency

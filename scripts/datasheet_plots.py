@@ -93,9 +93,11 @@ def swing_temperature(path):
     figure, axes = plt.subplots(figsize=(6, 4))
     temperature, swing = np.array(sorted(points)).T
     axes.plot(temperature, swing, "o-", label="tt, make trim-temperature")
-    for corner, marker in (("ss_cold", "v"), ("ss_hot", "v"), ("ff_cold", "^"), ("ff_hot", "^")):
-        if corner in corners:
-            axes.plot(CORNER_TEMPERATURE[corner], corners[corner], marker, color="k", label=f"{corner}, signoff run")
+    for process, marker in (("ss", "v"), ("ff", "^")):
+        found = [(CORNER_TEMPERATURE[corner], corners[corner]) for corner in (f"{process}_cold", f"{process}_hot") if corner in corners]
+        if found:
+            temperature, swing = np.array(found).T
+            axes.plot(temperature, swing, marker, color="k", label=f"{process}, 1.62 V (ss) or 1.98 V (ff), signoff run")
     axes.axhspan(0.6, 1.0, color="green", alpha=0.08)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("output swing (V peak, differential)")
@@ -115,11 +117,10 @@ def startup(path):
     shown = time <= 40
     axes.plot(time[shown], output[shown], linewidth=0.6)
     axes.axvline(1.0, color="grey", linewidth=0.6)
-    if "t90_ns" in figures:
-        axes.axvline(1.0 + float(figures["t90_ns"]), color="k", linestyle="--", linewidth=0.6)
+    axes.axvline(1.0 + float(figures["t90_ns"]), color="k", linestyle="--", linewidth=0.6)
     axes.set_xlabel("time (ns); en rises at 1 ns")
     axes.set_ylabel("outp - outn (V)")
-    axes.set_title(f"Start-up at ss_cold, band 15, amplitude 0; t90 {figures.get('t90_ns', '?')} ns", fontsize=9)
+    axes.set_title(f"Start-up at ss_cold, band 15, amplitude 0; t90 {float(figures['t90_ns']):.1f} ns", fontsize=9)
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
