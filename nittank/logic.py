@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 RTL = ROOT / "rtl" / "ctrl.sv"
 UNKNOWN_OUTPUTS = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 OSDI = ROOT / "build" / "model" / "nittank.osdi"
-VDD = 1.8
+# start-up limit, enable to 90 % of the final swing
 STARTUP_LIMIT = 200e-9
 DEAD_SWING = 0.05
 SETTLE = 10e-9

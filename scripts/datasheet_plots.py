@@ -93,11 +93,11 @@ def swing_temperature(path):
     figure, axes = plt.subplots(figsize=(6, 4))
     temperature, swing = np.array(sorted(points)).T
     axes.plot(temperature, swing, "o-", label="tt, make trim-temperature")
-    for process, marker in (("ss", "v"), ("ff", "^")):
+    for process, supply, marker in (("ss", 1.62, "v"), ("ff", 1.98, "^")):
         found = [(CORNER_TEMPERATURE[corner], corners[corner]) for corner in (f"{process}_cold", f"{process}_hot") if corner in corners]
         if found:
             temperature, swing = np.array(found).T
-            axes.plot(temperature, swing, marker, color="k", label=f"{process}, 1.62 V (ss) or 1.98 V (ff), signoff run")
+            axes.plot(temperature, swing, marker, color="k", label=f"{process} at {supply} V, signoff run")
     axes.axhspan(0.6, 1.0, color="green", alpha=0.08)
     axes.set_xlabel("temperature (C)")
     axes.set_ylabel("output swing (V peak, differential)")

@@ -43,10 +43,11 @@ in blocks/nittank.spice.
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of both configurations in `make test`,
-as .ci/run ran it on a clean clone with an empty HOME (575 s of wall time on 8 cores). The worst corner is named: the specification's five and
-ff_hot_rc_high (fast process, 1.98 V, 125 C, res and cap high), a crossing kept as a corner
-of every row since it once stopped the start-up bench. Each run leaves
+Every figure below comes from the whole `signoff run` of both configurations in `make test`
+at commit 45d735e, SIGNOFF PASS on both; .ci/run on a clean clone of the commit that carries
+this table, with an empty HOME, gave the same tables. The worst corner is named: the
+specification's five and ff_hot_rc_high (fast process, 1.98 V, 125 C, res and cap high), a
+crossing kept as a corner of every row since it once stopped the start-up bench. Each run leaves
 the same tables in build/signoff/nittank/spec/table.md and build/signoff/core/spec/table.md.
 The core (pair, bank, varactor pair) is simulated from its extracted layout, capacitance
 only; the tank model, tail, DAC, bias, buffer and ctrl are still schematics with estimated
@@ -80,7 +81,12 @@ because ngspice has no periodic noise analysis.
 | phase_noise_stretch | at most -112 dBc/Hz | -119.1 dBc/Hz (ss_hot), estimate | extracted core (stretch, met) |
 | tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.344 GHz (tt) | extracted core (stretch, met) |
 | tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.371 GHz (ff_cold) | extracted core (stretch, unmet) |
-| model_agreement, logic, flow | | | not built yet |
+| model_agreement | at most 2 % | 0.72 % (ss_hot) | model against extracted core |
+| logic_bench | 0 errors | 0 | RTL in Icarus around the model |
+| logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
+| flow_routing | 0 violations | 0 | stock OpenROAD flow, sky130hd |
+| flow_slack_slow | at least 0 ns | 4.37 ns (ss_n40C_1v60, 5 % derate) | stock OpenROAD flow |
+| flow_slack_fast | at least 0 ns | 6.76 ns (ff_n40C_1v95, 5 % derate) | stock OpenROAD flow |
 
 Steady-state benches start with en high in the operating point. From an enable step the
 swing settles within 1 % after 1.84 us at ss_hot and 1.60 us at ff_cold, and the frequency
@@ -89,10 +95,25 @@ up to 0.14 % over several microseconds while the varactor gates recharge, which 
 tracks; signoff/pending lists it against the 0.05 % the benches' windows are held to.
 
 The core's DRC is clean in both of signoff's decks and its LVS matches. Its area is
-62,904 um^2 (core.area_um2 of the same run), 240 by 262 um. signoff/pending lists every row
-that is not met and every part of the specification that is not built yet, and CI prints
-it. The stretch row tune_reach_high_stretch is unmet at ff_cold, because the varactor was
-made smaller to keep the band top on the extracted core.
+62,904 um^2 (core.area_um2 of the same run), 240 by 262 um. The three planted faults of the
+whole circuit (the band MSB drawn as four units, amplitude bit 2 as two DAC units, and two
+bank bits swapped in ctrl) and the core's dropped via are each caught. signoff/pending lists
+what is not met, and CI prints it: the stretch row tune_reach_high_stretch at ff_cold,
+because the varactor was made smaller to keep the band top on the extracted core; the
+model's trim yield at ff_cold (81 of 100 dies reach 2.4 GHz inside 0.3 to 1.5 V); and the
+frequency drift after enable described above.
+
+doc/datasheet.md describes the macro to an integrator, with its characteristics over the
+corners, the trim procedure and plots made by `make datasheet`.
+
+The Verilog-A model (model/nittank.va) is the oscillator as its equations. The model bench
+takes its parameters at each corner from block simulations of the extracted core and the
+schematics, and compares its frequency with the transistors at band codes 0, 7, 8 and 15.
+The logic bench runs rtl/ctrl.sv in Icarus through ngspice's d_cosim around the model and
+checks the drives, the band and amplitude order, the enable and the start-up. The reset
+test powers ctrl up in Icarus with every input unknown. scripts/flow.py takes ctrl through
+the stock OpenROAD flow to a routed 60 by 60 um block and times it at the slow and fast
+Liberty corners with a 5 % derate.
 
 ## Layout
 

@@ -209,3 +209,24 @@ logic bench at its first edge (timestep too small on an implicit equation). The 
 now carry their current as an inner node's voltage and every capacitance is a charge under
 ddt. The model's inner nodes also can't take .ic, so the model bench starts the model from
 an enable edge, with a small charge kick standing in for the pair's mismatch and noise.
+
+## Supply pushing through the varactor gate bias
+The plan expected the AC-coupled varactor gates to remove supply pushing. They would, with a
+fixed gate bias, but vvar is 0.8 vdd, so a supply step moves every gate by 0.8 of it and the
+frequency by about -0.8 Kvco. `make trim-supply` (doc/runs/trim_supply.txt, extracted core,
+tt, trimmed codes) reads -7 MHz/V at vtune 0.3 V, -15 MHz/V at 0.5 V and -147 MHz/V at 1.3 V
+from 1.62 to 1.98 V. The same tracking is what keeps the C-V curve inside the tuning range
+from 1.62 to 1.98 V, so we kept it and give the pushing in the datasheet. A fixed gate bias
+from a bandgap would remove it at the cost of the band's position at 1.62 V.
+
+## Trim yield at ff_cold
+`make trim-yield` trims 100 model dies at each corner's process, with the spread of ten
+mismatch samples of the bank, varactor and tail, and checks the reach at the corner. At
+ff_cold 96 dies take band code 8 and reach only 2.396 to 2.411 GHz at vtune 1.5 V, so 19 of
+them miss 2.4 GHz; the other corners keep all 100, with at least 43 MHz to spare at 1.5 V.
+The transistors' nominal die at ff_cold reaches 2.411 GHz (tune_reach_high), 10.6 MHz over.
+The cause is where the tuning curve sits at ff_cold. At 1.98 V vvar is 0.14 V higher, which
+moves the C-V curve up the vtune range as in the supply pushing above, and the cold moves it
+further: the steep part of band code 8 runs from about 1.1 to 1.8 V at ff_cold against 0.9 to
+1.5 V at tt (doc/runs/model_sweep.txt). The trim at 27 C and 1.8 V can't see this. It stays
+listed in signoff/pending as trim-yield-ff_cold.
