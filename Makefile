@@ -8,8 +8,11 @@ CORE_CONFIG := signoff/core.toml
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# recorded runs; scripts/record.py names the benches and corners of each
+RECORDS := varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q \
+	trim-temperature trim-supply model-sweep trim-yield
 
-.PHONY: all setup build typical test pytest signoff pending records varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q trim-temperature trim-supply model-sweep trim-yield datasheet clean
+.PHONY: all setup build typical test pytest signoff pending records $(RECORDS) datasheet clean
 
 all: build
 
@@ -66,48 +69,10 @@ pending:
 	@cat signoff/pending
 
 # recorded runs, too long for CI; each writes its result, failures too, under doc/runs
-records: varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q trim-temperature trim-supply model-sweep trim-yield
+records: $(RECORDS)
 
-varactor-cv: build
-	$(PYTHON) scripts/record.py varactor-cv
-
-tune-sweep: build
-	$(PYTHON) scripts/record.py tune-sweep
-
-startup-pair: build
-	$(PYTHON) scripts/record.py startup-pair
-
-bias-step: build
-	$(PYTHON) scripts/record.py bias-step
-
-stress: build
-	$(PYTHON) scripts/record.py stress
-
-settle: build
-	$(PYTHON) scripts/record.py settle
-
-crossings: build
-	$(PYTHON) scripts/record.py crossings
-
-trim-mismatch: build
-	$(PYTHON) scripts/record.py trim-mismatch
-
-loaded-q: build
-	$(PYTHON) scripts/record.py loaded-q
-
-# a trimmed die at tt over temperature and over supply
-trim-temperature: build
-	$(PYTHON) scripts/record.py trim-temperature
-
-trim-supply: build
-	$(PYTHON) scripts/record.py trim-supply
-
-# the model over every band code and vtune, and the band trim on model dies, at the five corners
-model-sweep: build
-	$(PYTHON) scripts/record.py model-sweep
-
-trim-yield: build
-	$(PYTHON) scripts/record.py trim-yield
+$(RECORDS): build
+	$(PYTHON) scripts/record.py $@
 
 # the datasheet's plots, from doc/runs and the last signoff run in build/signoff
 datasheet:

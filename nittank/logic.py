@@ -9,11 +9,11 @@ from pathlib import Path
 import numpy as np
 
 from . import post, sim, waves
+from .model import OSDI
 
-ROOT = Path(__file__).resolve().parent.parent
+ROOT = sim.ROOT
 RTL = ROOT / "rtl" / "ctrl.sv"
 UNKNOWN_OUTPUTS = re.compile(r"^unknown_outputs = (\d+)$", re.M)
-OSDI = ROOT / "build" / "model" / "nittank.osdi"
 # start-up limit, enable to 90 % of the final swing
 STARTUP_LIMIT = 200e-9
 DEAD_SWING = 0.05
@@ -102,8 +102,8 @@ def cosim_bench(folder):
     steps = sequence()
     text, stop = vector_file(steps)
     (folder / "logic_codes.txt").write_text(text)
-    deck = (ROOT / "benches" / "logic.sp").read_text()
-    deck = deck.replace(".tran 10p 1u 0 10p", f".tran 10p {stop:.4g} 0 10p").replace("../build/model/nittank.osdi", str(OSDI))
+    deck = sim.filled("logic.sp", [(".tran 10p 1u 0 10p", f".tran 10p {stop:.4g} 0 10p"),
+                                   ("../build/model/nittank.osdi", str(OSDI))])
     log = sim.run(deck, "logic", folder)
     if "mismatched" in log or "Unable to open" in log:
         raise LogicError("d_cosim did not connect ctrl's vectors; see logic.log")

@@ -263,20 +263,14 @@ def model_card(parameters):
 def model_frequency(parameters, folder, band, amp, tune, vdd, name):
     """One transient of the model in the trim bench's circuit: frequency and swing, the frequency only
     when the output swings at least 0.3 V. The model needs none of the kit's device models."""
-    text = (ROOT / "benches" / "model.sp").read_text()
-    title, body = text.split("\n", 1)
-    replacements = [
+    text = sim.filled("model.sp", [
         (".param vdd=1.8", f".param vdd={vdd:g}"),
         (".param b0=0 b1=0 b2=0 b3=1 a0=0 a1=0 a2=1 tune=0.9", f".param {trimbench.parameters(band, amp, tune)}"),
         (".model nittank_model nittank", model_card(parameters)),
         ("pre_osdi ../build/model/nittank.osdi", f"pre_osdi {OSDI}"),
         ("wrdata model.txt", f"wrdata {name}.txt"),
-    ]
-    for old, new in replacements:
-        if body.count(old) != 1:
-            raise ModelError(f"benches/model.sp does not hold {old!r} once")
-        body = body.replace(old, new)
-    sim.run(f"{title}\n{body}", name, folder)
+    ])
+    sim.run(text, name, folder)
     time, values = post.transient(Path(folder) / f"{name}.txt", 2)
     return waves.live_frequency(time, values[:, 0], *WINDOW)
 
@@ -386,10 +380,7 @@ def agreement():
         print(f"# {name} = {value:.6g}")
 
     points = {f"f_code{code}": (code, AMPLITUDE_CODE, vdd / 2) for code in BAND_CODES}
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        transistors = {name: pool.submit(trimbench.measure, name, at_corner, netlist, folder, *point)
-                       for name, point in points.items()}
-        transistors = {name: future.result()["frequency"] for name, future in transistors.items()}
+    transistors = {name: found["frequency"] for name, found in trimbench.run_all(points, at_corner, netlist, folder).items()}
     model = {name: model_frequency(parameters, folder, *point, vdd, f"model_{name}") for name, point in points.items()}
 
     errors = []

@@ -60,6 +60,16 @@ def deck(bench, header_text, netlist, replacements=()):
     return f"{title}\n{header_text}\n{body}"
 
 
+def filled(bench, replacements):
+    """A bench deck with each given text replaced; each must occur in it exactly once."""
+    text = (ROOT / "benches" / bench).read_text()
+    for old, new in replacements:
+        if text.count(old) != 1:
+            raise SimulationError(f"benches/{bench} does not hold {old!r} once")
+        text = text.replace(old, new)
+    return text
+
+
 def run(text, name, folder):
     """Run one deck in the folder; return its log. Any error in the log raises."""
     folder = Path(folder)
