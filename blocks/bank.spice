@@ -31,8 +31,8 @@ xcap_n0_0 tn plate_n0_0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 * The switch is two halves with their drains on opposite plates. The model's 40/60 charge
 * partition makes one device non-reciprocal at Vds = 0, and .ac would then read a Q that
 * hangs on the sign of a nanovolt offset.
-xswitch_p0_0 plate_p0_0 sw0 plate_n0_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n0_0 plate_n0_0 sw0 plate_p0_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p0_0 plate_p0_0 sw0 plate_n0_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n0_0 plate_n0_0 sw0 plate_p0_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 * pull-downs only set the DC level of an on bit, so minimum size
 xpull_p0_0 plate_p0_0 sw0 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n0_0 plate_n0_0 sw0 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -45,8 +45,8 @@ xrhold_n0_0 hold0_0 plate_n0_0 vss sky130_fd_pr__res_high_po_0p35 l=200
 * bit 1, two units as bit 0
 xcap_p1_0 tp plate_p1_0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n1_0 tn plate_n1_0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p1_0 plate_p1_0 sw1 plate_n1_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n1_0 plate_n1_0 sw1 plate_p1_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p1_0 plate_p1_0 sw1 plate_n1_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n1_0 plate_n1_0 sw1 plate_p1_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p1_0 plate_p1_0 sw1 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n1_0 plate_n1_0 sw1 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold1_0 mid swb1 hold1_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -54,8 +54,8 @@ xrhold_p1_0 hold1_0 plate_p1_0 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n1_0 hold1_0 plate_n1_0 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p1_1 tp plate_p1_1 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n1_1 tn plate_n1_1 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p1_1 plate_p1_1 sw1 plate_n1_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n1_1 plate_n1_1 sw1 plate_p1_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p1_1 plate_p1_1 sw1 plate_n1_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n1_1 plate_n1_1 sw1 plate_p1_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p1_1 plate_p1_1 sw1 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n1_1 plate_n1_1 sw1 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold1_1 mid swb1 hold1_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -65,8 +65,8 @@ xrhold_n1_1 hold1_1 plate_n1_1 vss sky130_fd_pr__res_high_po_0p35 l=200
 * bit 2, four units as bit 0
 xcap_p2_0 tp plate_p2_0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n2_0 tn plate_n2_0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p2_0 plate_p2_0 sw2 plate_n2_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n2_0 plate_n2_0 sw2 plate_p2_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p2_0 plate_p2_0 sw2 plate_n2_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n2_0 plate_n2_0 sw2 plate_p2_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p2_0 plate_p2_0 sw2 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n2_0 plate_n2_0 sw2 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold2_0 mid swb2 hold2_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -74,8 +74,8 @@ xrhold_p2_0 hold2_0 plate_p2_0 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n2_0 hold2_0 plate_n2_0 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p2_1 tp plate_p2_1 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n2_1 tn plate_n2_1 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p2_1 plate_p2_1 sw2 plate_n2_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n2_1 plate_n2_1 sw2 plate_p2_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p2_1 plate_p2_1 sw2 plate_n2_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n2_1 plate_n2_1 sw2 plate_p2_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p2_1 plate_p2_1 sw2 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n2_1 plate_n2_1 sw2 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold2_1 mid swb2 hold2_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -83,8 +83,8 @@ xrhold_p2_1 hold2_1 plate_p2_1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n2_1 hold2_1 plate_n2_1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p2_2 tp plate_p2_2 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n2_2 tn plate_n2_2 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p2_2 plate_p2_2 sw2 plate_n2_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n2_2 plate_n2_2 sw2 plate_p2_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p2_2 plate_p2_2 sw2 plate_n2_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n2_2 plate_n2_2 sw2 plate_p2_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p2_2 plate_p2_2 sw2 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n2_2 plate_n2_2 sw2 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold2_2 mid swb2 hold2_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -92,8 +92,8 @@ xrhold_p2_2 hold2_2 plate_p2_2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n2_2 hold2_2 plate_n2_2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p2_3 tp plate_p2_3 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n2_3 tn plate_n2_3 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p2_3 plate_p2_3 sw2 plate_n2_3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n2_3 plate_n2_3 sw2 plate_p2_3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p2_3 plate_p2_3 sw2 plate_n2_3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n2_3 plate_n2_3 sw2 plate_p2_3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p2_3 plate_p2_3 sw2 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n2_3 plate_n2_3 sw2 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold2_3 mid swb2 hold2_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -103,8 +103,8 @@ xrhold_n2_3 hold2_3 plate_n2_3 vss sky130_fd_pr__res_high_po_0p35 l=200
 * bit 3, eight units as bit 0
 xcap_p3_0 tp plate_p3_0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n3_0 tn plate_n3_0 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p3_0 plate_p3_0 sw3 plate_n3_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n3_0 plate_n3_0 sw3 plate_p3_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p3_0 plate_p3_0 sw3 plate_n3_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n3_0 plate_n3_0 sw3 plate_p3_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p3_0 plate_p3_0 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n3_0 plate_n3_0 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3_0 mid swb3 hold3_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -112,8 +112,8 @@ xrhold_p3_0 hold3_0 plate_p3_0 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n3_0 hold3_0 plate_n3_0 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p3_1 tp plate_p3_1 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n3_1 tn plate_n3_1 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p3_1 plate_p3_1 sw3 plate_n3_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n3_1 plate_n3_1 sw3 plate_p3_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p3_1 plate_p3_1 sw3 plate_n3_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n3_1 plate_n3_1 sw3 plate_p3_1 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p3_1 plate_p3_1 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n3_1 plate_n3_1 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3_1 mid swb3 hold3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -121,8 +121,8 @@ xrhold_p3_1 hold3_1 plate_p3_1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n3_1 hold3_1 plate_n3_1 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p3_2 tp plate_p3_2 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n3_2 tn plate_n3_2 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p3_2 plate_p3_2 sw3 plate_n3_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n3_2 plate_n3_2 sw3 plate_p3_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p3_2 plate_p3_2 sw3 plate_n3_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n3_2 plate_n3_2 sw3 plate_p3_2 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p3_2 plate_p3_2 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n3_2 plate_n3_2 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3_2 mid swb3 hold3_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -130,8 +130,8 @@ xrhold_p3_2 hold3_2 plate_p3_2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n3_2 hold3_2 plate_n3_2 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p3_3 tp plate_p3_3 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n3_3 tn plate_n3_3 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p3_3 plate_p3_3 sw3 plate_n3_3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n3_3 plate_n3_3 sw3 plate_p3_3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p3_3 plate_p3_3 sw3 plate_n3_3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n3_3 plate_n3_3 sw3 plate_p3_3 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p3_3 plate_p3_3 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n3_3 plate_n3_3 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3_3 mid swb3 hold3_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -139,8 +139,8 @@ xrhold_p3_3 hold3_3 plate_p3_3 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n3_3 hold3_3 plate_n3_3 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p3_4 tp plate_p3_4 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n3_4 tn plate_n3_4 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p3_4 plate_p3_4 sw3 plate_n3_4 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n3_4 plate_n3_4 sw3 plate_p3_4 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p3_4 plate_p3_4 sw3 plate_n3_4 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n3_4 plate_n3_4 sw3 plate_p3_4 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p3_4 plate_p3_4 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n3_4 plate_n3_4 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3_4 mid swb3 hold3_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -148,8 +148,8 @@ xrhold_p3_4 hold3_4 plate_p3_4 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n3_4 hold3_4 plate_n3_4 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p3_5 tp plate_p3_5 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n3_5 tn plate_n3_5 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p3_5 plate_p3_5 sw3 plate_n3_5 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n3_5 plate_n3_5 sw3 plate_p3_5 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p3_5 plate_p3_5 sw3 plate_n3_5 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n3_5 plate_n3_5 sw3 plate_p3_5 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p3_5 plate_p3_5 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n3_5 plate_n3_5 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3_5 mid swb3 hold3_5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -157,8 +157,8 @@ xrhold_p3_5 hold3_5 plate_p3_5 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n3_5 hold3_5 plate_n3_5 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p3_6 tp plate_p3_6 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n3_6 tn plate_n3_6 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p3_6 plate_p3_6 sw3 plate_n3_6 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n3_6 plate_n3_6 sw3 plate_p3_6 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p3_6 plate_p3_6 sw3 plate_n3_6 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n3_6 plate_n3_6 sw3 plate_p3_6 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p3_6 plate_p3_6 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n3_6 plate_n3_6 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3_6 mid swb3 hold3_6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -166,8 +166,8 @@ xrhold_p3_6 hold3_6 plate_p3_6 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n3_6 hold3_6 plate_n3_6 vss sky130_fd_pr__res_high_po_0p35 l=200
 xcap_p3_7 tp plate_p3_7 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
 xcap_n3_7 tn plate_n3_7 sky130_fd_pr__cap_mim_m3_1 w=13.1 l=13.1
-xswitch_p3_7 plate_p3_7 sw3 plate_n3_7 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
-xswitch_n3_7 plate_n3_7 sw3 plate_p3_7 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=17.4 as=17.4 pd=127 ps=127
+xswitch_p3_7 plate_p3_7 sw3 plate_n3_7 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
+xswitch_n3_7 plate_n3_7 sw3 plate_p3_7 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=9.9 as=11.35 pd=63.96 ps=74.54
 xpull_p3_7 plate_p3_7 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n3_7 plate_n3_7 sw3 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xhold3_7 mid swb3 hold3_7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

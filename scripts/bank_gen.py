@@ -12,11 +12,19 @@ hold_length = 200  # hold poly length, um
 divider_length = 100  # divider poly segment length, um
 
 
+def junctions(w, nf):
+    # As drawn: fingers share 0.33 um inner strips, and the source takes the even strips with both ends
+    finger = w / nf
+    end = 0.29 if nf == 1 else 0.31
+    strips = [end] + [0.33] * (nf - 1) + [end]
+    drain, source = strips[1::2], strips[0::2]
+    return [(finger * sum(side), sum(2 * (finger + strip) for strip in side)) for side in (drain, source)]
+
+
 def mos(name, d, g, s, b, w, nf, l=0.15, kind="nfet"):
-    a = 0.29 * w
-    p = 2 * (w + 0.29 * nf)
+    (ad, pd), (as_, ps) = junctions(w, nf)
     return (f"{name} {d} {g} {s} {b} sky130_fd_pr__{kind}_01v8 w={w:g} l={l:g} nf={nf} "
-            f"ad={a:.4g} as={a:.4g} pd={p:.4g} ps={p:.4g}")
+            f"ad={ad:.4g} as={as_:.4g} pd={pd:.4g} ps={ps:.4g}")
 
 
 out = []
