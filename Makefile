@@ -9,8 +9,8 @@ LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # recorded runs; scripts/record.py names the benches and corners of each
-RECORDS := varactor-cv tune-sweep startup-pair bias-step stress settle crossings trim-mismatch loaded-q \
-	trim-temperature trim-supply model-sweep trim-yield
+RECORDS := varactor-cv tune-sweep startup-pair bias-step stress settle block-crossings crossings trim-mismatch \
+	loaded-q trim-temperature trim-supply model-sweep trim-yield
 
 .PHONY: all setup build typical test pytest signoff pending records $(RECORDS) datasheet clean
 

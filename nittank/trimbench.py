@@ -9,7 +9,7 @@ from . import phasenoise, post, sim, trim, waves
 TRIM_TEMPERATURE = 27
 TRIM_VDD = 1.8
 WINDOW = (20e-9, 30e-9)
-TUNE_POINTS = {"f_vt0v3_ghz": 0.3, "f_vt1v5_ghz": 1.5, "f_vt0v5_ghz": 0.5, "f_vt1v3_ghz": 1.3}
+TUNE_POINTS = {"f_vt0v3_ghz": 0.3, "f_vt1v5_ghz": 1.5, "f_vt0v5_ghz": 0.5, "f_vt1v3_ghz": 1.3, "f_vt0v9_ghz": 0.9}
 WORKERS = 2
 
 

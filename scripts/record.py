@@ -2,6 +2,7 @@
 """Run one recorded run through signoff sim and write its result, failures too, to doc/runs/NAME.txt."""
 
 import concurrent.futures
+import math
 import re
 import subprocess
 import sys
@@ -9,7 +10,9 @@ from pathlib import Path
 
 CONFIG = "signoff/nittank.toml"
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"]
-CROSSINGS = ["ff_hot_1v62", "ss_cold_1v98", "ss_cold_rc_low", "ss_hot_rc_low", "ff_cold_rc_high", "ff_hot_rc_high"]
+BLOCK_CROSSINGS = ["ff_hot_1v62", "ss_cold_1v98", "ss_cold_rc_low", "ss_hot_rc_low", "ff_cold_rc_high", "ff_hot_rc_high"]
+CROSSINGS = [f"{process}_{supply}_{temperature}" for process in ("tt", "ss", "ff", "sf", "fs")
+             for supply in ("1v62", "1v98") for temperature in ("cold", "hot")]
 RECORDS = {
     "varactor-cv": ("varactor_cv", ["varactor_cv"], ["tt", "ss_cold", "ff_hot"], ("pair:", "bare:")),
     "tune-sweep": ("tune_sweep", ["tune_sweep"], ["tt", "ss_cold", "ff_hot"], ("tune:",)),
@@ -18,7 +21,9 @@ RECORDS = {
     "stress": ("stress", ["stress"], ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], ("stress:",)),
     "settle": ("settle", ["settle"], ["ss_hot", "ff_cold"], ()),
     "loaded-q": ("loaded_q", ["loaded_q"], ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], ("loaded_q:",)),
-    "crossings": ("crossings", ["tank", "varactor_cv", "bank", "dac", "stability", "function", "startup"], CROSSINGS, ()),
+    "block-crossings": ("block_crossings", ["tank", "varactor_cv", "bank", "dac", "stability", "function", "startup"],
+                        BLOCK_CROSSINGS, ()),
+    "crossings": ("crossings", ["trim"], CROSSINGS, ()),
     "trim-mismatch": ("trim_mismatch", ["trim"], ["tt"], ()),
     "trim-temperature": ("trim_temperature", ["trim"], ["tt"], ()),
     "trim-supply": ("trim_supply", ["trim"], ["tt"], ()),
@@ -28,13 +33,27 @@ RECORDS = {
 
 
 # the crossings and the trim's mismatch samples live in a configuration that CI does not run
-CONFIGS = {"crossings": "scripts/records.toml", "trim-mismatch": "scripts/records.toml"}
-OPTIONS = {"trim-mismatch": ["--samples", "10"], "trim-temperature": ["--at", "temp=-40,0,27,85,125"],
-           "trim-supply": ["--at", "vdd=1.62,1.8,1.98"]}
+CONFIGS = {"block-crossings": "scripts/records.toml", "crossings": "scripts/records.toml",
+           "trim-mismatch": "scripts/records.toml"}
+# Without --samples 0 the mismatch row of records.toml adds ten trim samples at each tt crossing.
+OPTIONS = {"crossings": ["--samples", "0"], "trim-mismatch": ["--samples", "10"],
+           "trim-temperature": ["--at", "temp=-40,0,27,85,125"], "trim-supply": ["--at", "vdd=1.62,1.8,1.98"]}
 JOBS = {"trim-mismatch": "4", "trim-temperature": "5", "trim-supply": "3"}
 # figures listed sample by sample, from each sample's own log
 SAMPLE_FIGURES = {"trim-mismatch": ["band_code", "amp_code", "reach_low_mhz", "reach_high_mhz", "swing_pk_v", "idd_ma"]}
 WORKERS = 4
+
+# budgets that the summaries of the trim bench's records are read against
+REACH_MIN_MHZ = 15
+KVCO_MHZ_PER_V = (140, 250)
+PUSHING_MAX_MHZ_PER_V = 40
+CROSSING_FIGURES = ("band_code", "amp_code", "reach_low_mhz", "reach_high_mhz", "kvco_mhz_per_v")
+SUPPLY_ENDS = ((1.62, "tt vdd=1.62"), (1.98, "tt vdd=1.98"))
+PUSHING_TUNES = {0.5: "f_vt0v5_ghz", 0.9: "f_vt0v9_ghz", 1.3: "f_vt1v3_ghz"}
+
+
+class RecordError(ValueError):
+    """A run printed no figure, or one that is not a finite number."""
 
 
 def run(name, bench, corner):
@@ -60,6 +79,105 @@ def sample_table(name, samples):
     return lines
 
 
+def printed_figures(printed, bench):
+    """Each run's figures as signoff sim printed them, "BENCH WHERE: name=value, ...", by WHERE."""
+    runs = {}
+    for line in printed.splitlines():
+        found = re.match(rf"{re.escape(bench)} ([^:]+): (\w+=.*)$", line.strip())
+        if found:
+            runs[found[1]] = dict(item.split("=", 1) for item in found[2].split(", ") if "=" in item)
+    return runs
+
+
+def number(figures, name):
+    if name not in figures:
+        raise RecordError(f"no {name}")
+    try:
+        value = float(figures[name])
+    except ValueError:
+        raise RecordError(f"{name}={figures[name]} is not a number") from None
+    if not math.isfinite(value):
+        raise RecordError(f"{name}={figures[name]} is not a finite number")
+    return value
+
+
+def pushing(runs):
+    """Supply pushing in MHz/V at each fixed vtune, between the runs at the supply's ends."""
+    (low_vdd, low), (high_vdd, high) = SUPPLY_ENDS
+    for where in (low, high):
+        if where not in runs:
+            raise RecordError(f"{where} printed no figures")
+    for code in ("band_code", "amp_code"):
+        if number(runs[low], code) != number(runs[high], code):
+            raise RecordError(f"{code} is {runs[low][code]} at {low} but {runs[high][code]} at {high}")
+    found = {}
+    for tune, name in PUSHING_TUNES.items():
+        try:
+            found[tune] = (number(runs[high], name) - number(runs[low], name)) * 1e3 / (high_vdd - low_vdd)
+        except RecordError as error:
+            raise RecordError(f"{error} at vtune {tune:g} V") from None
+    return found
+
+
+def supply_summary(runs):
+    """Pushing lines and whether a figure was missing."""
+    try:
+        found = pushing(runs)
+    except RecordError as error:
+        return [f"pushing: not read, {error}"], True
+    (low_vdd, low), (high_vdd, _) = SUPPLY_ENDS
+    codes = f"band code {runs[low]['band_code']} and amplitude code {runs[low]['amp_code']}"
+    lines = [f"pushing = (f at {high_vdd:g} V - f at {low_vdd:g} V) / {high_vdd - low_vdd:.2f} V, "
+             f"at {codes} as trimmed at 27 C and 1.8 V"]
+    lines += [f"pushing at vtune {tune:g} V: {value:.1f} MHz/V" for tune, value in found.items()]
+    worst = max(found, key=lambda tune: abs(found[tune]))
+    verdict = "met" if abs(found[worst]) <= PUSHING_MAX_MHZ_PER_V else "missed"
+    lines.append(f"largest in magnitude: {found[worst]:.1f} MHz/V at vtune {worst:g} V, "
+                 f"{verdict} (at most {PUSHING_MAX_MHZ_PER_V} MHz/V in magnitude)")
+    return lines, False
+
+
+def crossings_summary(runs, crossings=CROSSINGS):
+    """One line a crossing, then the least reach at each end and the Kvco range; and whether a crossing gave no figures."""
+    lines, found, missing = [], {}, []
+    for crossing in crossings:
+        if crossing not in runs:
+            lines.append(f"{crossing}: no figures printed; its run above shows why")
+            missing.append(crossing)
+            continue
+        try:
+            found[crossing] = {name: number(runs[crossing], name) for name in CROSSING_FIGURES}
+        except RecordError as error:
+            lines.append(f"{crossing}: {error}")
+            missing.append(crossing)
+            continue
+        lines.append(f"{crossing}: " + " ".join(f"{name}={runs[crossing][name]}" for name in CROSSING_FIGURES))
+
+    lines.append("")
+    if missing:
+        lines.append(f"{len(missing)} of {len(crossings)} crossings gave no usable figures and are left out below: "
+                     f"{', '.join(missing)}")
+    if not found:
+        lines.append("No crossing printed its figures.")
+        return lines, True
+    for name, end in (("reach_low_mhz", "0.3 V"), ("reach_high_mhz", "1.5 V")):
+        worst = min(found, key=lambda crossing: found[crossing][name])
+        verdict = "met" if found[worst][name] >= REACH_MIN_MHZ else "missed"
+        lines.append(f"least reach at {end}: {found[worst][name]:g} MHz at {worst}, "
+                     f"{verdict} (at least {REACH_MIN_MHZ} MHz)")
+    lowest = min(found, key=lambda crossing: found[crossing]["kvco_mhz_per_v"])
+    highest = max(found, key=lambda crossing: found[crossing]["kvco_mhz_per_v"])
+    low, high = found[lowest]["kvco_mhz_per_v"], found[highest]["kvco_mhz_per_v"]
+    verdict = "met" if KVCO_MHZ_PER_V[0] <= low and high <= KVCO_MHZ_PER_V[1] else "missed"
+    lines.append(f"kvco_mhz_per_v: {low:g} at {lowest} to {high:g} at {highest}, "
+                 f"{verdict} ({KVCO_MHZ_PER_V[0]} to {KVCO_MHZ_PER_V[1]} MHz/V)")
+    return lines, bool(missing)
+
+
+# records closed by a summary of the runs' printed figures
+SUMMARIES = {"crossings": crossings_summary, "trim-supply": supply_summary}
+
+
 def main(name):
     target, benches, corners, prefixes = RECORDS[name]
     lines = [f"Recorded run {name}, made by `make {name}` (scripts/record.py).", ""]
@@ -78,9 +196,18 @@ def main(name):
         if table:
             lines += [""] + ["    " + line for line in table]
         lines.append("")
+
+    if name in SUMMARIES:
+        runs = {}
+        for (bench, _), result in zip(cases, results):
+            runs.update(printed_figures(result.result()[2], bench))
+        summary, incomplete = SUMMARIES[name](runs)
+        failed |= incomplete
+        lines += ["## Summary", ""] + [f"    {line}" if line else "" for line in summary] + [""]
+
     Path("doc/runs").mkdir(parents=True, exist_ok=True)
     Path(f"doc/runs/{target}.txt").write_text("\n".join(lines) + "\n")
-    print(f"record: doc/runs/{target}.txt written" + (" (a run failed; see the file)" if failed else ""))
+    print(f"record: doc/runs/{target}.txt written" + (" (a run failed or printed no figure; see the file)" if failed else ""))
     return 1 if failed else 0
 
 

@@ -147,9 +147,13 @@ each transistor's fingers into one device for the whole-circuit benches
 (scripts/merge_fingers.py) and compiles the Verilog-A model with OpenVAF
 (build/model/nittank.osdi). The recorded runs, too long for CI, are make targets that
 write their results, failures too, under doc/runs: `make varactor-cv`, `make tune-sweep`,
-`make startup-pair`, `make bias-step`, `make stress`, `make settle`, `make crossings`,
-`make trim-mismatch`, `make loaded-q`, `make trim-temperature`, `make trim-supply`, and
-on the model `make model-sweep` and `make trim-yield`. The crossings and the trim's
+`make startup-pair`, `make bias-step`, `make stress`, `make settle`,
+`make block-crossings`, `make crossings`, `make trim-mismatch`, `make loaded-q`,
+`make trim-temperature`, `make trim-supply`, and on the model `make model-sweep` and
+`make trim-yield`. `make crossings` runs the trim bench at the 20 crossings of process,
+supply and temperature, with res and cap on the supply's side, and closes with each
+crossing's codes, reach and Kvco and the least reach at each end; `make block-crossings`
+runs the shorter block benches at six crossings. Both crossing records and the trim's
 mismatch samples use scripts/records.toml, which adds corners and a sampled row to the
 sign-off configuration and which CI does not run. `make datasheet` draws the datasheet's
 plots from the recorded runs and the last signoff run (it needs matplotlib, from

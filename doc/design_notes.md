@@ -139,7 +139,7 @@ hot. The loaded Q that matters stays at 9.1 at tt (trim bench), and at ss_hot wi
 code 15 it is 4.6 (doc/runs/loaded_q.txt), where the start-up bench still reaches 0.355 V.
 
 ## Start-up swing under the guard at a crossing corner
-`make crossings` (doc/runs/crossings.txt, schematic) found the startup bench at ff with
+`make block-crossings` (doc/runs/block_crossings.txt, schematic) found the startup bench at ff with
 res and cap high, 125 C and 1.98 V ending at 0.293 V, under the bench's 0.3 V guard, with
 amplitude code 0 and band code 15. ss_hot was at 0.310 V. The extracted core's wiring
 lowers R_p at band code 15 a little more. The DAC's fixed part went from ten to eleven and
