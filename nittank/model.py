@@ -325,13 +325,52 @@ def mismatch_header(header_text, seed):
     return text
 
 
+def recentring(transistors, model):
+    """Ratio of the transistor die's frequency to the model's at each vtune; both map vtune to Hz."""
+    if sorted(transistors) != sorted(model):
+        raise ModelError(f"the transistor die is measured at vtune {sorted(transistors)}, the model at {sorted(model)}")
+    ratios = {}
+    for tune in sorted(transistors):
+        values = (transistors[tune], model[tune])
+        if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in values):
+            raise ModelError(f"no ratio at vtune {tune:g} V from {values[0]!r} Hz on transistors and {values[1]!r} Hz in the model")
+        ratios[tune] = values[0] / values[1]
+    return ratios
+
+
+def reach_dies(reaches):
+    """Number of dies whose frequencies at each REACH window's ends span the target; reaches map vtune to Hz."""
+    met = {name: 0 for name in REACH}
+    for reach in reaches:
+        for name, (low, high) in REACH.items():
+            met[name] += reach[low] <= trim.TARGET_FREQUENCY_HZ <= reach[high]
+    return met
+
+
 def trim_yield():
-    """Band trim at 27 C and 1.8 V on model dies spread as the mismatch samples, then the tune reach at the corner."""
+    """Band trim at 27 C and 1.8 V on model dies spread as the mismatch samples, then the tune reach at the corner,
+    first on the model as it stands and then re-centred on the nominal transistor die."""
     header, netlist, folder = sim.environment_paths()
     vdd = float(os.environ["SIGNOFF_VDD"])
     at_trim = sim.header_at(header, trimbench.TRIM_TEMPERATURE, trimbench.TRIM_VDD)
+    at_corner = sim.header_at(header)
     nominal_trim = corner_parameters(at_trim, netlist, folder, trimbench.TRIM_VDD)
-    nominal_corner = corner_parameters(sim.header_at(header), netlist, folder, vdd)
+    nominal_corner = corner_parameters(at_corner, netlist, folder, vdd)
+
+    # The model's curve is re-centred on the nominal transistor die by the ratio of their frequencies at
+    # each vtune of the reach windows, both at that die's codes. Every model die gets the same ratios,
+    # whichever band code it trims to.
+    transistor_band, transistor_amp = trimbench.trim_die(header, netlist, folder)
+    tunes = sorted({tune for pair in REACH.values() for tune in pair})
+    codes = (transistor_band, transistor_amp)
+    measured = trimbench.run_all({f"recentre_vt{tune:g}": (*codes, tune) for tune in tunes}, at_corner, netlist, folder)
+    transistors = {tune: measured[f"recentre_vt{tune:g}"]["frequency"] for tune in tunes}
+    model = {tune: model_frequency(nominal_corner, folder, *codes, tune, vdd, f"recentre_model_vt{tune:g}")[0]
+             for tune in tunes}
+    ratios = recentring(transistors, model)
+    for tune in tunes:
+        print(f"recentre: vtune={tune:g} band={transistor_band} amp={transistor_amp} "
+              f"f_transistors_ghz={transistors[tune] / 1e9:.5f} f_model_ghz={model[tune] / 1e9:.5f} ratio={ratios[tune]:.5f}")
 
     # spread of the bank, varactor and tail over mismatch samples at the trim's conditions
     samples = []
@@ -359,15 +398,20 @@ def trim_yield():
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         dies = list(pool.map(die, range(YIELD_DIES)))
-    met = {name: 0 for name in REACH}
     for index, (band, reach) in enumerate(dies):
         line = " ".join(f"f{tune:g}v={frequency / 1e9:.4f}" for tune, frequency in reach.items())
         print(f"die: {index} band={band} {line}")
-        for name, (low, high) in REACH.items():
-            met[name] += reach[low] <= trim.TARGET_FREQUENCY_HZ <= reach[high]
+
+    # both counts
+    met = reach_dies([reach for _, reach in dies])
+    recentred = reach_dies([{tune: frequency * ratios[tune] for tune, frequency in reach.items()} for _, reach in dies])
     print(f"dies = {YIELD_DIES}")
+    print(f"transistor_band_code = {transistor_band}")
+    print(f"transistor_amp_code = {transistor_amp}")
     print(f"reach_wide_dies = {met['wide']}")
     print(f"reach_stretch_dies = {met['stretch']}")
+    print(f"reach_wide_dies_recentred = {recentred['wide']}")
+    print(f"reach_stretch_dies_recentred = {recentred['stretch']}")
     return 0
 
 

@@ -28,7 +28,7 @@ RECORDS = {
     "trim-temperature": ("trim_temperature", ["trim"], ["tt"], ()),
     "trim-supply": ("trim_supply", ["trim"], ["tt"], ()),
     "model-sweep": ("model_sweep", ["model_sweep"], CORNERS, ("sweep:",)),
-    "trim-yield": ("trim_yield", ["trim_yield"], CORNERS, ("spread:", "die:")),
+    "trim-yield": ("trim_yield", ["trim_yield"], CORNERS, ("recentre:", "spread:", "die:")),
 }
 
 

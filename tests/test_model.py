@@ -90,3 +90,25 @@ def test_logic_words_follow_the_cosim_wrapper():
     assert first.split()[1:] == ["0s", "1s", "1s", "1s", "0s", "1s", "0s", "1s"]
     assert second.split()[0] == "2.0000e-08"
     assert stop == pytest.approx(30e-9)
+
+
+def test_recentring_is_the_frequency_ratio_at_each_vtune():
+    ratios = model.recentring({0.3: 2.34e9, 1.5: 2.46e9}, {1.5: 2.50e9, 0.3: 2.30e9})
+    assert ratios == {0.3: pytest.approx(2.34 / 2.30), 1.5: pytest.approx(2.46 / 2.50)}
+
+
+def test_recentring_refuses_unmatched_or_missing_frequencies():
+    with pytest.raises(model.ModelError):
+        model.recentring({0.3: 2.34e9, 1.5: 2.46e9}, {0.3: 2.30e9})
+    with pytest.raises(model.ModelError):
+        model.recentring({0.3: 2.34e9}, {0.3: float("nan")})
+    with pytest.raises(model.ModelError):
+        model.recentring({0.3: None}, {0.3: 2.30e9})
+
+
+def test_reach_dies_counts_each_window_and_its_recentred_dies():
+    # the second die misses 2.4 GHz at 1.5 V until its curve is scaled up by 1 %
+    dies = [{0.3: 2.35e9, 0.5: 2.36e9, 1.3: 2.42e9, 1.5: 2.45e9}, {0.3: 2.33e9, 0.5: 2.34e9, 1.3: 2.37e9, 1.5: 2.39e9}]
+    assert model.reach_dies(dies) == {"wide": 1, "stretch": 1}
+    scaled = [{tune: frequency * 1.01 for tune, frequency in die.items()} for die in dies]
+    assert model.reach_dies(scaled) == {"wide": 2, "stretch": 1}
