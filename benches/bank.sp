@@ -11,6 +11,7 @@ rtail tail vdd 1k
 vtune tune 0 {vdd/2}
 rtune tune vtune 10k
 vvar vvar 0 1.1
+vvar_low vvar_low 0 0.6
 
 * bank drives at the code's bits, through 1 kOhm
 vsw0 sw0_drive 0 {b0*vdd}
@@ -30,7 +31,7 @@ rswb2 swb2_drive swb2 1k
 vswb3 swb3_drive 0 {(1-b3)*vdd}
 rswb3 swb3_drive swb3 1k
 
-xcore tp tn tail vtune vvar sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd 0 core
+xcore tp tn tail vtune vvar vvar_low sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd 0 core
 vsupply vdd 0 {vdd}
 
 .control

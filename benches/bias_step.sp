@@ -12,7 +12,7 @@ iref_src 0 iref pwl(0 50u 1u 50u 1.001u 55u)
 riref iref 0 1meg
 
 * loop closed as at the top level
-xdut vdd 0 iref vpb vnb icas vvar vx vx bias
+xdut vdd 0 iref vpb vnb icas vvar vvar_low vx vx bias
 
 * the DAC as the load on vpb, all bits on
 xload idac vpb vdd vdd vdd 0 0 0 vdd 0 dac

@@ -8,7 +8,7 @@ vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
 
 xtank tp tn vdd 0 tank
-xcore tp tn tail vtune vvar sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd 0 core
+xcore tp tn tail vtune vvar vvar_low sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd 0 core
 
 * tail: 5 mA, amplitude code 4 at tt as in the band bench, with a cascoded mirror's output resistance
 itail tail 0 5m
@@ -28,11 +28,26 @@ rswb1 swb_drive swb1 1k
 rswb2 swb_drive swb2 1k
 rswb3 swb_drive swb3 1k
 
-* tune at mid-rail through 10 kOhm; varactor gate bias at 0.8 vdd as the bias block makes it
+* tune at mid-rail through 10 kOhm
 vtune tune 0 {vdd/2}
 rtune tune vtune 10k
-vvar var 0 {0.8*vdd}
-rvar var vvar 100k
+
+* varactor gate biases as the bias block makes them: 10 uA into the same poly string, so
+* they move with the res corner and temperature
+ivar 0 string 10u
+xs1 string s1 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs2 s1 s2 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs3 s2 s3 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs4 s3 s4 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs5 s4 low 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs6 low s6 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs7 s6 s7 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs8 s7 s8 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs9 s8 s9 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs10 s9 s10 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs11 s10 0 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+rvar string vvar 100k
+rvar_low low vvar_low 100k
 
 * the buffer as the load on tp and tn, its sinks biased like the bias block's 50 uA diode
 ibuf vdd vnb 50u

@@ -35,11 +35,11 @@ ramp2 amp2_drive amp2 1k
 * the macro's blocks but the spiral, with the tail current sensed into the pair
 xctrl en band0 band1 band2 band3 amp0 amp1 amp2 sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3
 + dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 tail_en tail_enb vdd 0 ctrl
-xbias vdd 0 iref vpb vnb icas vvar vx vx bias
+xbias vdd 0 iref vpb vnb icas vvar vvar_low vx vx bias
 xdac idac vpb dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 vdd 0 dac
 xtail tail_out idac icas tail_en tail_enb vdd 0 tail
 vsense tail_out tail 0
-xcore tp tn tail vtune vvar sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd 0 core
+xcore tp tn tail vtune vvar vvar_low sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd 0 core
 * The buffer has its own enable and supply, so the pair can be turned off alone and the
 * buffer's current read apart from the bias.
 vbuffer_on buffer_on 0 {vdd}
@@ -47,7 +47,7 @@ vbuffer_supply vdd_buffer 0 {vdd}
 xbuffer tp tn outp outn vnb buffer_on vdd_buffer 0 buffer
 xwtail tail idac icas 0 wires_tail
 xwdac vpb 0 wires_dac
-xwbias vnb vvar vx 0 wires_bias
+xwbias vnb vvar vvar_low vx 0 wires_bias
 xwbuffer tp tn outp outn 0 wires_buffer
 xwctrl sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 tail_en tail_enb 0 wires_ctrl
 cloadp outp 0 50f

@@ -1,10 +1,12 @@
 * Nittank phase-noise estimate: tank impedance with the pair off, noise at the balanced operating point
 .param vdd=1.8
 .param b0=0 b1=0 b2=0 b3=1 a0=0 a1=0 a2=1 tune=0.9 enable=1
+.param k_high=0 k_low=0
 .include ../blocks/nittank.spice
 
 * The trim command flattens xdut into this deck, so the tank nodes tp and tn and the
-* varactor gates xcore.xvaractor_gp and gn (net names of the extracted core) are nodes of the deck itself.
+* varactor gates (xcore.gate_p and the others, named alike in the schematic and the
+* extracted core) are nodes of the deck itself.
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
@@ -36,6 +38,9 @@ cshort tp short 1
 vshort short tn 0
 hsense sense 0 vshort 1
 
-* common mode of the varactor gates, which moves both capacitances the same way
-ecm1 cm_half 0 xcore.xvaractor_gp 0 0.5
-ecm2 gate_cm cm_half xcore.xvaractor_gn 0 0.5
+* frequency deviation from the varactor gates: each group's gate common mode, which moves
+* both of its capacitances the same way, times that group's share of Kvco (Hz/V)
+efm1 fm_half1 0 xcore.gate_p 0 {k_high/2}
+efm2 fm_high fm_half1 xcore.gate_n 0 {k_high/2}
+efm3 fm_half2 fm_high xcore.gate_low_p 0 {k_low/2}
+efm4 fm fm_half2 xcore.gate_low_n 0 {k_low/2}

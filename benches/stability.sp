@@ -11,7 +11,7 @@ rsup vs vdd 0.1
 iref_src 0 iref 50u
 riref iref 0 1meg
 
-xdut vdd 0 iref vpb vnb icas vvar fb vx bias
+xdut vdd 0 iref vpb vnb icas vvar vvar_low fb vx bias
 
 * loop break: closed at DC, open in AC, drive at fb
 lbreak vx fb 1g

@@ -1,4 +1,4 @@
-Nittank varactor C-V: pair across tp-tn at 2.4 GHz, and one bare pfet unit
+Nittank varactor C-V: both groups across tp-tn at 2.4 GHz, and one bare pfet unit
 .param vdd=1.8
 .include ../blocks/varactor.spice
 
@@ -7,12 +7,28 @@ vp tp 0 dc {vdd} ac 0.5
 vn tn 0 dc {vdd} ac 0.5 180
 vtune tune 0 dc 0
 rtune tune vtune 10k
-vvar vvar 0 dc {0.8*vdd}
-xdut tp tn vtune vvar 0 varactor
+xdut tp tn gate_p gate_n gate_low_p gate_low_n vtune vvar vvar_low 0 varactor
 
-* bare 5/0.5 unit, source, drain and well at ground
+* gate biases from 10 uA into the bias block's poly string, so they carry its corner
+ivar 0 string 10u
+xs1 string s1 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs2 s1 s2 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs3 s2 s3 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs4 s3 s4 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs5 s4 low 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs6 low s6 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs7 s6 s7 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs8 s7 s8 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs9 s8 s9 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs10 s9 s10 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs11 s10 0 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+rvar string vvar 1meg
+rvar_low low vvar_low 1meg
+
+* bare 5/0.5 unit as in the varactor: source and drain at ground, well on its own source
 vgate gate 0 dc 0 ac 1
-xbare 0 gate 0 0 sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+vwell well 0 dc 1.5
+xbare 0 gate 0 well sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 .control
 set num_threads=1
@@ -50,14 +66,22 @@ repeat 19
   let k = k + 1
 end
 
+* The well sits at 1.5 V for negative gate-to-well voltages and at 0.3 V for positive ones,
+* so the gate stays between 0 and 1.8 V as in the circuit.
 echo "bare: vgw_v cgate_ff q"
 let k = 0
 * Each ac pass opens a new plot, so we set the bias in const and read it
 * back there for the row.
-repeat 25
+repeat 27
   setplot const
-  let vgw = -1.2 + 0.1*k
-  alter vgate dc = $&vgw
+  let vgw = -1.4 + 0.1*k
+  let vw = 1.5
+  if vgw > -0.05
+    let vw = 0.3
+  end
+  let vg = vgw + vw
+  alter vwell dc = $&vw
+  alter vgate dc = $&vg
   ac lin 1 2.4e9 2.4e9
   let vgw = const.vgw
   let y = -i(vgate)
@@ -85,5 +109,10 @@ echo "cdiff_vt0v9_ff = $&cdiff_vt0v9_ff"
 echo "cdiff_vt1v5_ff = $&cdiff_vt1v5_ff"
 echo "dcdv_vt0v9_pf_per_v = $&dcdv_vt0v9_pf_per_v"
 echo "q_min_vt0v3_1v5 = $&q_min"
+
+op
+let vbias = v(vvar)
+let vbias_low = v(vvar_low)
+echo "bias: vvar_v $&vbias vvar_low_v $&vbias_low"
 .endc
 .end

@@ -1,6 +1,6 @@
 * Nittank bias: metal-replica V-I converter and iref copies
 
-.subckt bias vdd vss iref vpb vnb icas vvar fb vx
+.subckt bias vdd vss iref vpb vnb icas vvar vvar_low fb vx
 
 * iref sink, 25 uA per finger
 * Long L because the feed's drain follows vdd through the pfet master diode.
@@ -8,7 +8,8 @@ xmn_ref1 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 
 xmn_ref2 iref iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmn_feed vpm iref vss vss sky130_fd_pr__nfet_01v8 w=5 l=3 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
-* pfet master and copies, 2.5 uA per 8/2 finger: R_m 50 uA, vnb 50 uA, icas 10 uA, OTA tail 10 uA
+* pfet master and copies, 2.5 uA per 8/2 finger: R_m 50 uA, vnb 50 uA, icas 10 uA, OTA tail 10 uA,
+* varactor string 10 uA
 * Low current density keeps |vds| headroom at ss_cold, where |vgs| reaches 1.25 V.
 xmp_master vpm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=10 ad=23.2 as=23.2 pd=165.8 ps=165.8
 xmp_rm vm vpm vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=20 ad=46.4 as=46.4 pd=331.6 ps=331.6
@@ -50,21 +51,27 @@ xmp_vi4 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 * R_p0, 3.6 kOhm of high_po for I_x near 27 uA; wide so the untracked heads stay small
 xr_p0 vx vss vss sky130_fd_pr__res_high_po w=2 l=22
 
-* vvar generator: 0.8 vdd from a poly divider
-* The varactor's C-V curve needs its gates near 1.3 V at ss_cold and 1.4 to 1.6 V at
-* ff_hot, which a fixed reference cannot give within 0.17 V of a 1.62 V supply. Equal
-* segments keep the ratio free of the head resistance and the poly corner.
-xr_v1 vdd gen vss sky130_fd_pr__res_high_po_0p35 l=270
-xr_v2 gen g2 vss sky130_fd_pr__res_high_po_0p35 l=270
-xr_v3 g2 g3 vss sky130_fd_pr__res_high_po_0p35 l=270
-xr_v4 g3 g4 vss sky130_fd_pr__res_high_po_0p35 l=270
-xr_v5 g4 vss vss sky130_fd_pr__res_high_po_0p35 l=270
-xc_gen gen vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* varactor gate bias: 10 uA of iref into an equal-segment poly string
+* The taps follow iref and the poly, not vdd, so the tuning curve stays put when the supply
+* moves. The top tap stays under 1.37 V (vdd - 0.25 V at 1.62 V) with res high at 125 C.
+xmp_var string vpm vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
+xr_s1 string s1 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s2 s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s3 s2 s3 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s4 s3 s4 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s5 s4 low vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s6 low s6 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s7 s6 s7 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s8 s7 s8 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s9 s8 s9 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s10 s9 s10 vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s11 s10 vss vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xc_string string vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* vvar filter, 2 MOhm into 3.6 pF
-* One pole is not enough: with all 5.4 pF on the generator node its noise is still
-* 46 nV/rtHz at 1 MHz, and the varactor turns common-mode noise on vvar into FM noise.
-xr_f1 gen f1 vss sky130_fd_pr__res_high_po_0p35 l=250
+* tap filters, 2 MOhm into 3.6 pF each
+* The varactor turns common-mode noise on its gate bias into FM noise, and one pole at the
+* string is not enough at 1 MHz.
+xr_f1 string f1 vss sky130_fd_pr__res_high_po_0p35 l=250
 xr_f2 f1 f2 vss sky130_fd_pr__res_high_po_0p35 l=250
 xr_f3 f2 f3 vss sky130_fd_pr__res_high_po_0p35 l=250
 xr_f4 f3 f4 vss sky130_fd_pr__res_high_po_0p35 l=250
@@ -74,4 +81,14 @@ xr_f7 f6 f7 vss sky130_fd_pr__res_high_po_0p35 l=250
 xr_f8 f7 vvar vss sky130_fd_pr__res_high_po_0p35 l=250
 xc_var1 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xc_var2 vvar vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xr_l1 low l1 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_l2 l1 l2 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_l3 l2 l3 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_l4 l3 l4 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_l5 l4 l5 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_l6 l5 l6 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_l7 l6 l7 vss sky130_fd_pr__res_high_po_0p35 l=250
+xr_l8 l7 vvar_low vss sky130_fd_pr__res_high_po_0p35 l=250
+xc_low1 vvar_low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+xc_low2 vvar_low vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 .ends bias

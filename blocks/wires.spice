@@ -19,9 +19,10 @@ cvpb vpb vss 40f
 .ends wires_dac
 
 * bias outputs across the macro
-.subckt wires_bias vnb vvar vx vss
+.subckt wires_bias vnb vvar vvar_low vx vss
 cvnb vnb vss 30f
 cvvar vvar vss 20f
+cvvar_low vvar_low vss 20f
 cvx vx vss 5f
 .ends wires_bias
 

@@ -71,8 +71,10 @@ def flatten_top(deck_text, top_text):
     return deck_text[:instance.start()] + "\n".join(lines) + deck_text[instance.end():]
 
 
-def _deck(header_text, netlist, parameters, control, shorted=True):
+def _deck(header_text, netlist, parameters, control, shorted=True, weights=""):
     replacements = [(r"^\.param b0=.*$", f".param {parameters}")]
+    if weights:
+        replacements.append((r"^\.param k_high=.*$", f".param {weights}"))
     if not shorted:
         replacements.append((r"^(cshort|vshort|hsense) .*$", ""))
     text = sim.deck("noise.sp", header_text, netlist, replacements)
@@ -85,7 +87,8 @@ def tank_deck(header_text, netlist, parameters, control):
     return _deck(header_text, netlist, parameters, control, shorted=False)
 
 
-def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, kvco_hz_per_v):
+def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, sensitivities):
+    """sensitivities: -df/dV of each gate group's bias in Hz/V, keys k_high and k_low."""
     temperature = float(re.search(r"(?m)^\.temp\s+(\S+)", header_text)[1])
 
     # tank with the pair off
@@ -94,22 +97,23 @@ def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, kvco
     table = post.read_table(folder / "noise_tank.txt", 3)
     f_res, r_p, loaded_q = resonance(table[:, 0], table[:, 1] + 1j * table[:, 2])
 
-    # active noise current into the shorted tank at f0, and the gate bias noise at the offset
-    runs = (f"noise v(sense) vtune lin 1 {f0_hz:.6g} {f0_hz:.6g}\nsetplot noise1\nprint onoise_spectrum",
-            f"noise v(gate_cm) vtune lin 1 {OFFSET_HZ:.6g} {OFFSET_HZ:.6g}\nsetplot noise1\nprint onoise_spectrum")
+    # active noise current into the shorted tank at f0, and the varactor gates' noise as FM at the offset
+    outputs = ((f0_hz, "sense"), (OFFSET_HZ, "fm"))
     densities = []
-    for index, control in enumerate(runs):
-        log = sim.run(_deck(header_text, netlist, parameters + " enable=1", control), f"noise_{index}", folder)
+    for index, (frequency, node) in enumerate(outputs):
+        control = f"noise v({node}) vtune lin 1 {frequency:.6g} {frequency:.6g}\nsetplot noise1\nprint onoise_spectrum"
+        weights = f"k_high={sensitivities['k_high']:.6g} k_low={sensitivities['k_low']:.6g}"
+        log = sim.run(_deck(header_text, netlist, parameters + " enable=1", control, weights=weights), f"noise_{index}", folder)
         found = re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)
         if len(found) != 1:
             raise NoiseError(f"noise run {index} printed no onoise_spectrum")
         densities.append(float(found[0]))
-    current_noise, gate_noise = densities
+    current_noise, frequency_noise = densities
 
     noise_factor = current_noise**2 * r_p / (4 * BOLTZMANN * (temperature + 273.15))
     signal = tank_swing_v**2 / (2 * r_p)
     leeson = leeson_dbc(noise_factor, temperature, signal, f0_hz, loaded_q)
-    fm = fm_dbc(kvco_hz_per_v, gate_noise)
+    fm = fm_dbc(1.0, frequency_noise)
     return {
         "pn_1mhz_dbc": add_dbc(leeson, fm),
         "pn_leeson_dbc": leeson,
@@ -118,6 +122,7 @@ def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, kvco
         "loaded_q": loaded_q,
         "rp_ohm": r_p,
         "f_tank_ghz": f_res / 1e9,
-        "kvco_mhz_per_v": kvco_hz_per_v / 1e6,
-        "gate_noise_nv_rthz": gate_noise * 1e9,
+        "k_high_mhz_per_v": sensitivities["k_high"] / 1e6,
+        "k_low_mhz_per_v": sensitivities["k_low"] / 1e6,
+        "fm_noise_hz_rthz": frequency_noise,
     }

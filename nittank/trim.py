@@ -9,10 +9,10 @@ TARGET_SWING_V = 0.78
 BAND_PROBES = (4, 11)
 AMPLITUDE_PROBES = (1, 6)
 
-# The tester holds vtune at the tuning curve's frequency centre, not at mid-rail. The varactor's curve is
-# flat below mid-rail and steep above it (31 MHz from 0.3 to 0.9 V against 109 MHz from 0.9 to 1.5 V at
-# tt), so a die trimmed at 0.9 V keeps under half a band step of reach downwards.
-TUNE_POINT_V = 1.1
+# The tester holds vtune where the tuning curve's frequency span is split in half. The two varactor
+# groups put that near 0.8 V at every corner (2.317 and 2.527 GHz at 0.3 and 1.5 V, 2.42 GHz at
+# 0.8 V, tt), so a die keeps about the same reach either way after the band trim.
+TUNE_POINT_V = 0.8
 
 
 class TrimError(ValueError):

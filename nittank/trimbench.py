@@ -4,6 +4,8 @@ import concurrent.futures
 import os
 import sys
 
+import numpy as np
+
 from . import phasenoise, post, sim, trim, waves
 
 TRIM_TEMPERATURE = 27
@@ -11,6 +13,9 @@ TRIM_VDD = 1.8
 WINDOW = (20e-9, 30e-9)
 TUNE_POINTS = {"f_vt0v3_ghz": 0.3, "f_vt1v5_ghz": 1.5, "f_vt0v5_ghz": 0.5, "f_vt1v3_ghz": 1.3, "f_vt0v9_ghz": 0.9}
 WORKERS = 2
+# varactor gate biases and the bench current pushed into each, about 0.1 V through its 2 MOhm filter
+BIASES = {"k_high": "vvar", "k_low": "vvar_low"}
+BIAS_SHIFT_A = 50e-9
 
 
 def parameters(band, amp, tune):
@@ -37,6 +42,39 @@ def measure(name, header_text, netlist, folder, band, amp, tune):
         "tank_swing": waves.swing(time, tank, *WINDOW),
         "supply_current": -waves.mean_over_cycles(time, supply, output, *WINDOW),
     }
+
+
+def bias_shift(name, header_text, netlist, folder, band, amp, tune, node, current):
+    """Frequency and bias voltage with a bench current into one varactor bias.
+
+    The top level is flattened into the deck, so the bias is a node that a source can reach.
+    """
+    text = deck(header_text, netlist, band, amp, tune, [(r"^\.save .*$", f".save v(outp) v(outn) v(xdut.{node})"),
+                                                         (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt v(outp)-v(outn) v({node})")])
+    text = phasenoise.flatten_top(text, (sim.ROOT / "blocks" / "nittank.spice").read_text()).replace("xdut.", "")
+    text = text.replace("\n.control", f"\nishift 0 {node} dc {current:g}\n.control", 1)
+    sim.run(text, name, folder)
+    time, values = post.transient(folder / f"{name}.txt", 3)
+    output, bias = values.T
+    frequency, _ = waves.live_frequency(time, output, *WINDOW)
+    keep = (time >= WINDOW[0]) & (time <= WINDOW[1])
+    return frequency, float(np.mean(bias[keep]))
+
+
+def bias_sensitivities(header_text, netlist, folder, band, amp, tune):
+    """Each gate group's share of Kvco, as -df/dV of its bias, from a push and a pull of the bias."""
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        runs = {(key, sign): pool.submit(bias_shift, f"shift_{key}_{'up' if sign > 0 else 'down'}", header_text, netlist,
+                                         folder, band, amp, tune, node, sign * BIAS_SHIFT_A)
+                for key, node in BIASES.items() for sign in (1, -1)}
+        runs = {case: future.result() for case, future in runs.items()}
+    found = {}
+    for key in BIASES:
+        (f_up, v_up), (f_down, v_down) = runs[(key, 1)], runs[(key, -1)]
+        if not v_up - v_down > 1e-3:
+            raise post.BenchError(f"the bench current moved {BIASES[key]} by only {(v_up - v_down) * 1e3:.3g} mV")
+        found[key] = -(f_up - f_down) / (v_up - v_down)
+    return found
 
 
 def run_all(points, header_text, netlist, folder):
@@ -72,8 +110,10 @@ def main():
         points["mid"] = (band, amp, vdd / 2)
         found = run_all(points, at_corner, netlist, folder)
         mid = found["mid"]
+        kvco = (found["f_vt1v3_ghz"]["frequency"] - found["f_vt0v5_ghz"]["frequency"]) / 0.8
+        shares = bias_sensitivities(at_corner, netlist, folder, band, amp, vdd / 2)
         noise = phasenoise.estimate(at_corner, netlist, folder, parameters(band, amp, vdd / 2), mid["frequency"],
-                                    mid["tank_swing"], (found["f_vt1v3_ghz"]["frequency"] - found["f_vt0v5_ghz"]["frequency"]) / 0.8)
+                                    mid["tank_swing"], shares)
     except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -89,6 +129,7 @@ def main():
     print(f"swing_pk_v = {mid['swing']:.6g}")
     print(f"tank_swing_pk_v = {mid['tank_swing']:.6g}")
     print(f"idd_ma = {mid['supply_current'] * 1e3:.6g}")
+    print(f"kvco_mhz_per_v = {kvco / 1e6:.6g}")
     for name, value in noise.items():
         print(f"{name} = {value:.6g}")
     return 0
