@@ -9,19 +9,19 @@ vtune tune 0 dc 0
 rtune tune vtune 10k
 xdut tp tn gate_p gate_n gate_low_p gate_low_n vtune vvar vvar_low 0 varactor
 
-* gate biases from 10 uA into the bias block's poly string, so they carry its corner
+* gate biases from 10 uA into the bias block's diffusion string, so they carry its corner
 ivar 0 string 10u
-xs1 string s1 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs2 s1 s2 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs3 s2 s3 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs4 s3 s4 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs5 s4 low 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs6 low s6 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs7 s6 s7 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs8 s7 s8 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs9 s8 s9 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs10 s9 s10 0 sky130_fd_pr__res_high_po_0p35 l=9.1
-xs11 s10 0 0 sky130_fd_pr__res_high_po_0p35 l=9.1
+xs1 string s1 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs2 s1 s2 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs3 s2 s3 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs4 s3 s4 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs5 s4 low 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs6 low s6 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs7 s6 s7 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs8 s7 s8 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs9 s8 s9 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs10 s9 s10 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs11 s10 0 0 sky130_fd_pr__res_generic_nd w=1 l=79
 rvar string vvar 1meg
 rvar_low low vvar_low 1meg
 

@@ -51,21 +51,24 @@ xmp_vi4 vx vpb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8
 * R_p0, 3.6 kOhm of high_po for I_x near 27 uA; wide so the untracked heads stay small
 xr_p0 vx vss vss sky130_fd_pr__res_high_po w=2 l=22
 
-* varactor gate bias: 10 uA of iref into an equal-segment poly string
-* The taps follow iref and the poly, not vdd, so the tuning curve stays put when the supply
-* moves. The top tap stays under 1.37 V (vdd - 0.25 V at 1.62 V) with res high at 125 C.
+* varactor gate bias: 10 uA of iref into an equal-segment n+ diffusion string
+* The taps follow iref and the diffusion, not vdd, so the tuning curve stays put when the
+* supply moves. The diffusion's +1.6e-3/K lifts the taps by about as much as the varactor's
+* C-V moves with temperature (about +1.2 mV/K), where poly (+0.6e-3/K) would follow it halfway.
+* The top tap stays under 1.37 V (vdd - 0.25 V at 1.62 V) at every corner: 1.31 V at fast
+* process, 125 C, res high, where the diffusion reads highest.
 xmp_var string vpm vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-xr_s1 string s1 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s2 s1 s2 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s3 s2 s3 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s4 s3 s4 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s5 s4 low vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s6 low s6 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s7 s6 s7 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s8 s7 s8 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s9 s8 s9 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s10 s9 s10 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-xr_s11 s10 vss vss sky130_fd_pr__res_high_po_0p35 l=9.1
+xr_s1 string s1 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s2 s1 s2 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s3 s2 s3 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s4 s3 s4 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s5 s4 low vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s6 low s6 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s7 s6 s7 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s8 s7 s8 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s9 s8 s9 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s10 s9 s10 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s11 s10 vss vss sky130_fd_pr__res_generic_nd w=1 l=79
 xc_string string vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tap filters, 2 MOhm into 3.6 pF each

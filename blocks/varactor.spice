@@ -2,13 +2,13 @@
 
 * A pfet whose source and drain sit at vss cannot invert while its gate stays above ground,
 * so the capacitance falls steadily as vtune lifts the well above the gate. The gates sit at
-* vvar (1.10 V at tt) and vvar_low (0.60 V) from the bias string, and each group's step in the
+* vvar (1.01 V at tt) and vvar_low (0.55 V) from the bias string, and each group's step in the
 * tuning curve lands about half a volt apart, which straightens the curve over 0.3 to 1.5 V.
 .subckt varactor tp tn gate_p gate_n gate_low_p gate_low_n vtune vvar vvar_low vss
 
 * upper group, gates on vvar
 * 48 units of 5/0.5 a side and 5.5 pF of coupling (5.4x the group's peak capacitance); with the
-* lower group Kvco comes to about 200 MHz/V at tt, under the 250 MHz/V that the FM noise allows.
+* lower group Kvco comes to about 180 MHz/V at tt, under the 250 MHz/V that the FM noise allows.
 * Top plates on the tank: the met3 bottom plate's substrate capacitance then sits
 * behind the coupling capacitor, not on the tank.
 * We repeat single-finger units with m= instead of one multi-finger device: the

@@ -66,13 +66,15 @@ JUDGED = ("xdut.xcore.", "xdut.xtail.", "xdut.xbuffer.")
 def oxide_peak(waves_by_node, drain, gate, source, body):
     """Peak voltage across the gate oxide, and what it is.
 
-    With the channel formed the oxide sees the gate against source and drain, never the body. The
-    varactor (source, drain and body tied) sees the gate against the well.
+    With the channel formed the oxide sees the gate against source and drain, never the body. A
+    varactor (source and drain tied) never forms a channel: its oxide sees the gate against the
+    well over the channel and against source and drain over their overlap.
     """
-    if drain == source == body:
-        return float(np.max(np.abs(waves_by_node[gate] - waves_by_node[body]))), "vgb"
     vgs = float(np.max(np.abs(waves_by_node[gate] - waves_by_node[source])))
     vgd = float(np.max(np.abs(waves_by_node[gate] - waves_by_node[drain])))
+    if drain == source:
+        vgb = float(np.max(np.abs(waves_by_node[gate] - waves_by_node[body])))
+        return (vgb, "vgb") if vgb >= vgs else (vgs, "vgs")
     return (vgs, "vgs") if vgs >= vgd else (vgd, "vgd")
 
 

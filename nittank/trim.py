@@ -9,10 +9,10 @@ TARGET_SWING_V = 0.78
 BAND_PROBES = (4, 11)
 AMPLITUDE_PROBES = (1, 6)
 
-# The tester holds vtune where the tuning curve's frequency span is split in half. The two varactor
-# groups put that near 0.8 V at every corner (2.317 and 2.527 GHz at 0.3 and 1.5 V, 2.42 GHz at
-# 0.8 V, tt), so a die keeps about the same reach either way after the band trim.
-TUNE_POINT_V = 0.8
+# The tester holds vtune where the tuning curve's frequency span over 0.3 to 1.5 V is split in
+# half. With the varactor's two bias groups that is 0.72 to 0.79 V at the corners (2.283, 2.378
+# and 2.473 GHz at 0.3, 0.75 and 1.5 V, tt), so a die keeps about the same reach either way.
+TUNE_POINT_V = 0.75
 
 
 class TrimError(ValueError):

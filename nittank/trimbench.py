@@ -62,19 +62,20 @@ def bias_shift(name, header_text, netlist, folder, band, amp, tune, node, curren
 
 
 def bias_sensitivities(header_text, netlist, folder, band, amp, tune):
-    """Each gate group's share of Kvco, as -df/dV of its bias, from a push and a pull of the bias."""
+    """Each gate group's share of Kvco, as -df/dV of its bias, from a push and a pull of the bias, and each bias."""
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         runs = {(key, sign): pool.submit(bias_shift, f"shift_{key}_{'up' if sign > 0 else 'down'}", header_text, netlist,
                                          folder, band, amp, tune, node, sign * BIAS_SHIFT_A)
                 for key, node in BIASES.items() for sign in (1, -1)}
         runs = {case: future.result() for case, future in runs.items()}
-    found = {}
-    for key in BIASES:
+    shares, biases = {}, {}
+    for key, node in BIASES.items():
         (f_up, v_up), (f_down, v_down) = runs[(key, 1)], runs[(key, -1)]
         if not v_up - v_down > 1e-3:
-            raise post.BenchError(f"the bench current moved {BIASES[key]} by only {(v_up - v_down) * 1e3:.3g} mV")
-        found[key] = -(f_up - f_down) / (v_up - v_down)
-    return found
+            raise post.BenchError(f"the bench current moved {node} by only {(v_up - v_down) * 1e3:.3g} mV")
+        shares[key] = -(f_up - f_down) / (v_up - v_down)
+        biases[node] = (v_up + v_down) / 2
+    return shares, biases
 
 
 def run_all(points, header_text, netlist, folder):
@@ -111,7 +112,7 @@ def main():
         found = run_all(points, at_corner, netlist, folder)
         mid = found["mid"]
         kvco = (found["f_vt1v3_ghz"]["frequency"] - found["f_vt0v5_ghz"]["frequency"]) / 0.8
-        shares = bias_sensitivities(at_corner, netlist, folder, band, amp, vdd / 2)
+        shares, biases = bias_sensitivities(at_corner, netlist, folder, band, amp, vdd / 2)
         noise = phasenoise.estimate(at_corner, netlist, folder, parameters(band, amp, vdd / 2), mid["frequency"],
                                     mid["tank_swing"], shares)
     except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError, KeyError) as error:
@@ -130,6 +131,8 @@ def main():
     print(f"tank_swing_pk_v = {mid['tank_swing']:.6g}")
     print(f"idd_ma = {mid['supply_current'] * 1e3:.6g}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.6g}")
+    for node, value in biases.items():
+        print(f"{node}_v = {value:.6g}")
     for name, value in noise.items():
         print(f"{name} = {value:.6g}")
     return 0

@@ -26,6 +26,14 @@ def test_varactor_is_judged_gate_to_well():
     assert records.oxide_peak(wave, "w", "g", "w", "w") == (pytest.approx(2.0), "vgb")
 
 
+def test_varactor_on_vss_takes_the_larger_of_well_and_overlap():
+    # source and drain on vss, well on vtune: the overlap wins high, the well wins low
+    high = nodes(v=[0.0, 0.0], w=[0.3, 0.3], g=[1.9, 1.0])
+    assert records.oxide_peak(high, "v", "g", "v", "w") == (pytest.approx(1.9), "vgs")
+    low = nodes(v=[0.0, 0.0], w=[1.8, 1.8], g=[0.2, 1.0])
+    assert records.oxide_peak(low, "v", "g", "v", "w") == (pytest.approx(1.6), "vgb")
+
+
 def test_missing_node_fails():
     with pytest.raises(KeyError):
         records.oxide_peak(nodes(g=[1.0]), "d", "g", "s", "b")
