@@ -598,42 +598,60 @@ proc draw_bank {} {
 }
 
 proc draw_varactor {} {
-    set width 164.0
-    set height 101.5
+    set width 182.4
+    set height 166.8
     set half [expr {$width / 2}]
 
-    # Device cells
-    # Each 150 um bias segment is drawn as two 75 um bars in series, so the bars fit
-    # beside the three-MIM column; LVS merges series resistors, and the extra heads add
-    # about 0.3 % to the 1.1 MOhm.
-    set mim [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+    # Device cells, one set for each bias group
+    # Nine bars of 133.33 um make the upper group's 1.2 mm and eighteen the lower group's
+    # 2.4 mm: the odd count brings the upper string from its gate at the top down to vvar.
+    # LVS merges series resistors; the extra heads add about 0.1 % and 0.4 %.
+    set mim_upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w 30 l 30 nx 1 ny 3]
-    set varactor [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-        w 5 l 0.5 nf 6 m 10 viagr 100]
-    set resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        l 75 nx 16 guard 0]
+    set mim_lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
+        w 30 l 30 nx 1 ny 2]
+    set varactor_upper [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+        w 5 l 0.5 nf 6 m 8 viagr 100]
+    set varactor_lower [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
+        w 5 l 0.5 nf 6 m 4 viagr 100]
+    set resistor_upper [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        l 133.33 nx 9 guard 0]
+    set resistor_lower [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
+        l 133.33 nx 18 guard 0]
 
     # Placement, as distance from the axis on the tn side
-    # mim_y keeps the capm at least 1.34 um clear of the vvar bus (capm.11).
+    # The MIM column starts 0.7 um above the vvar_low bus, which keeps the capm at least
+    # 1.34 um clear of it (capm.11). The generator runs each cell's bottom-plate strap to
+    # its edge, so the two cells stand 1 um apart.
     set mim_d 38.93
-    set mim_y 52.3
+    set mim_pitch 31.6
+    set mim_bottom 6.0
+    set mim_gap 1.0
     set var_d 60.5
-    set var_y 37.73
-    set rows 10
     set row_pitch 6.18
-    set res_d 71.6
-    set res_y 44.18
-    set bar_count 16
-    set cells [list [list $mim $mim_d $mim_y] [list $varactor $var_d $var_y] \
-        [list $resistor $res_d $res_y]]
+    set bar_pitch 0.83
+    # res_end runs from the strings' centre line to the centres of their heads.
+    set res_y 75.0
+    set res_end 67.665
 
+    # Groups: MIM cell and centre; pfet cell, centre and rows; resistor cell, first bar and
+    # bar count; the gate's end of the string; the bottom-plate strap; the bias bus
+    set mim_lower_y [expr {$mim_bottom + $mim_pitch}]
+    set mim_upper_y [expr {$mim_lower_y + 2.5 * $mim_pitch + $mim_gap}]
+    set groups [list \
+        [list $mim_upper $mim_upper_y $varactor_upper 116.6 8 \
+            $resistor_upper 65.375 9 top 86.0 149.2 3.6 4.2] \
+        [list $mim_lower $mim_lower_y $varactor_lower 21.0 4 \
+            $resistor_lower 72.845 18 bottom 7.1 53.4 4.7 5.3]]
+
+    set cells {}
     # Each shape is {layer d1 y1 d2 y2} on the tn side; the tp side mirrors it.
     set shapes {}
 
     # Spine and MIM top plates
     lappend shapes [list metal4 2.0 0.0 22.0 $height]
-    foreach offset {-31.6 0.0 31.6} {
-        set y [expr {$mim_y + $offset}]
+    for {set unit 0} {$unit < 5} {incr unit} {
+        set y [expr {$mim_bottom + $mim_pitch * ($unit + 0.5) + ($unit > 1 ? $mim_gap : 0)}]
         lappend shapes [list metal4 22.0 [expr {$y - 14.8}] \
             [expr {$mim_d - 15.0}] [expr {$y + 14.8}]]
     }
@@ -658,81 +676,120 @@ proc draw_varactor {} {
             [list viali $d1 $y1 $d2 $y2]
     }
 
-    # vtune and vvar buses across the block
-    lappend shapes [list metal2 0.0 2.5 $half 3.1] [list metal3 0.0 3.6 $half 4.2]
+    # vtune, vvar and vvar_low buses across the block
+    lappend shapes [list metal2 0.0 2.5 $half 3.1] [list metal3 0.0 3.6 $half 4.2] \
+        [list metal3 0.0 4.7 $half 5.3]
 
-    # Varactor sources, drains and well ring to an outboard vtune rail
-    # Gates leave inboard and sources outboard, so no vtune metal crosses the gate node.
-    set var_half [expr {$rows * $row_pitch / 2}]
     set rail_in [expr {$var_d + 3.3}]
     set rail_out [expr {$var_d + 4.1}]
     set ring_side [expr {$var_d + 2.94}]
-    lappend shapes [list metal1 [expr {$ring_side - 0.2}] \
-        [expr {$var_y - $var_half + 0.17}] [expr {$ring_side + 0.2}] \
-        [expr {$var_y + $var_half - 0.17}]]
-    for {set row 0} {$row < $rows} {incr row} {
-        set y [expr {$var_y - $var_half + $row_pitch * ($row + 0.5)}]
-        lappend shapes [list metal2 [expr {$var_d - 2.52}] [expr {$y - 0.5}] \
-            $rail_out [expr {$y + 0.5}]]
-        for {set k -3} {$k <= 3} {incr k} {
-            set d [expr {$var_d + 0.79 * $k}]
-            lappend shapes [list via1 [expr {$d - 0.13}] [expr {$y - 0.4}] \
-                [expr {$d + 0.13}] [expr {$y + 0.4}]]
-        }
-        lappend shapes [list via1 [expr {$ring_side - 0.13}] [expr {$y - 0.4}] \
-            [expr {$ring_side + 0.13}] [expr {$y + 0.4}]]
-    }
-    lappend shapes [list metal2 $rail_in 2.5 $rail_out \
-        [expr {$var_y + $var_half - 0.5 * $row_pitch + 0.5}]]
-
-    # Gate strips
     set gate_end [expr {$var_d + 2.205}]
     set bus_in [expr {$var_d - 3.9}]
     set bus_out [expr {$var_d - 3.3}]
-    set gate_bottom [expr {$var_y - $var_half + 0.155}]
-    set gate_top [expr {$var_y + $var_half - 0.155}]
-    lappend shapes [list metal1 $bus_in $gate_bottom $gate_end \
-        [expr {$gate_bottom + 0.23}]]
-    lappend shapes [list metal1 $bus_in [expr {$gate_top - 0.23}] $gate_end $gate_top]
-    for {set row 1} {$row < $rows} {incr row} {
-        set y [expr {$var_y - $var_half + $row_pitch * $row}]
-        lappend shapes [list metal1 $bus_in [expr {$y - 0.385}] $gate_end \
-            [expr {$y + 0.385}]]
+    set res_bottom [expr {$res_y - $res_end}]
+    set res_top [expr {$res_y + $res_end}]
+    set well_top 0.0
+    set rail_bottom $height
+    set gates {}
+    foreach group $groups {
+        lassign $group mim mim_y varactor var_y rows resistor first_bar bar_count \
+            gate_side strap_bottom strap_top bias_bottom bias_top
+        lappend cells [list $mim $mim_d $mim_y] [list $varactor $var_d $var_y] \
+            [list $resistor [expr {$first_bar + $bar_pitch * ($bar_count - 1) / 2.0}] $res_y]
+        set var_half [expr {$rows * $row_pitch / 2}]
+        set gate_bottom [expr {$var_y - $var_half + 0.155}]
+        set gate_top [expr {$var_y + $var_half - 0.155}]
+        set well_top [expr {max($well_top, $var_y + $var_half - 0.17)}]
+        set rail_bottom [expr {min($rail_bottom, $var_y - $var_half + $row_pitch / 2 - 0.5)}]
+
+        # Sources and drains to the vss rail
+        for {set row 0} {$row < $rows} {incr row} {
+            set y [expr {$var_y - $var_half + $row_pitch * ($row + 0.5)}]
+            lappend shapes [list metal2 [expr {$var_d - 2.52}] [expr {$y - 0.5}] \
+                $rail_out [expr {$y + 0.5}]]
+            for {set k -3} {$k <= 3} {incr k} {
+                set d [expr {$var_d + 0.79 * $k}]
+                lappend shapes [list via1 [expr {$d - 0.13}] [expr {$y - 0.4}] \
+                    [expr {$d + 0.13}] [expr {$y + 0.4}]]
+            }
+        }
+
+        # Gate strips
+        lappend shapes [list metal1 $bus_in $gate_bottom $gate_end \
+            [expr {$gate_bottom + 0.23}]]
+        lappend shapes [list metal1 $bus_in [expr {$gate_top - 0.23}] $gate_end $gate_top]
+        for {set row 1} {$row < $rows} {incr row} {
+            set y [expr {$var_y - $var_half + $row_pitch * $row}]
+            lappend shapes [list metal1 $bus_in [expr {$y - 0.385}] $gate_end \
+                [expr {$y + 0.385}]]
+        }
+
+        # Bias resistor in series from the innermost bar, its free end at the bottom
+        set bars {}
+        for {set k 0} {$k < $bar_count} {incr k} {
+            lappend bars [expr {$first_bar + $bar_pitch * $k}]
+        }
+        set top_parity [expr {$gate_side eq "top" ? 1 : 0}]
+        for {set k 0} {$k + 1 < $bar_count} {incr k} {
+            set y [expr {$k % 2 == $top_parity ? $res_top : $res_bottom}]
+            lappend shapes [list metal1 [expr {[lindex $bars $k] - 0.125}] \
+                [expr {$y - 0.7}] [expr {[lindex $bars $k+1] + 0.125}] [expr {$y + 0.7}]]
+        }
+        set first [lindex $bars 0]
+        set last [lindex $bars end]
+        lappend shapes [list metal1 [expr {$last - 0.2}] $bias_bottom \
+            [expr {$last + 0.2}] [expr {$res_bottom - 0.7}]]
+        lappend shapes [list metal2 [expr {$last - 0.2}] $bias_bottom \
+            [expr {$last + 1.0}] $bias_top]
+        lappend shapes [list via1 [expr {$last - 0.2}] [expr {$bias_bottom + 0.1}] \
+            [expr {$last + 0.2}] [expr {$bias_top - 0.1}]]
+        lappend shapes [list via2 [expr {$last + 0.5}] [expr {$bias_bottom + 0.1}] \
+            [expr {$last + 0.9}] [expr {$bias_top - 0.1}]]
+
+        # Gate bus, and the line to the string on metal1 over the array or on metal2 under it
+        # The lower line runs on metal2 because the vtune line crosses it.
+        if {$gate_side eq "top"} {
+            set metal1_top [expr {$res_top + 0.3}]
+            set metal2_bottom $gate_bottom
+            lappend shapes [list metal1 $bus_in [expr {$res_top - 0.3}] \
+                [expr {$first + 0.125}] $metal1_top]
+        } else {
+            set metal1_top $gate_top
+            set metal2_bottom [expr {$res_bottom - 0.3}]
+            lappend shapes [list metal2 [expr {$var_d - 5.0}] $metal2_bottom \
+                [expr {$first + 0.2}] [expr {$res_bottom + 0.3}]]
+            lappend shapes [list metal1 [expr {$first - 0.2}] $metal2_bottom \
+                [expr {$first + 0.2}] [expr {$res_bottom + 0.3}]]
+            lappend shapes [list via1 [expr {$first - 0.13}] [expr {$res_bottom - 0.2}] \
+                [expr {$first + 0.13}] [expr {$res_bottom + 0.2}]]
+        }
+        lappend shapes [list metal1 $bus_in $gate_bottom $bus_out $metal1_top]
+        lappend shapes [list metal2 [expr {$var_d - 5.0}] $metal2_bottom $bus_out $gate_top]
+        lappend shapes [list via1 [expr {$bus_in + 0.1}] [expr {$gate_bottom + 0.1}] \
+            [expr {$bus_out - 0.1}] [expr {$gate_top - 0.1}]]
+
+        # Gate bus to the MIM bottom plates
+        # The met3 strap ends mid-unit: ending in the gap between two bottom plates
+        # leaves a notch that fails met3.2 and capm.11.
+        lappend shapes [list metal3 [expr {$mim_d + 15.5}] $strap_bottom \
+            [expr {$var_d - 4.4}] $strap_top]
+        lappend shapes [list via2 [expr {$var_d - 4.9}] \
+            [expr {max($strap_bottom, $metal2_bottom) + 0.2}] [expr {$var_d - 4.5}] \
+            [expr {min($strap_top, $gate_top) - 0.2}]]
+
+        lappend gates [list [expr {$var_d - 5.0}] [expr {$var_y - 0.5}] \
+            $bus_out [expr {$var_y + 0.5}]]
     }
 
-    # Gate bus up to the MIM bottom plates
-    # The met3 strap ends mid-unit: ending in the gap between two bottom plates
-    # leaves a notch that fails met3.2 and capm.11.
-    set strap_top [expr {$mim_y + 10.0}]
-    lappend shapes [list metal1 $bus_in 5.0 $bus_out $gate_top]
-    lappend shapes [list metal2 [expr {$var_d - 5.0}] 5.0 $bus_out $gate_top]
-    lappend shapes [list metal3 [expr {$mim_d + 15.5}] 6.0 [expr {$var_d - 4.4}] \
-        $strap_top]
-    lappend shapes [list via1 [expr {$bus_in + 0.1}] 5.1 [expr {$bus_out - 0.1}] \
-        [expr {$gate_top - 0.1}]]
-    lappend shapes [list via2 [expr {$var_d - 4.9}] 6.2 [expr {$var_d - 4.5}] \
-        [expr {$strap_top - 0.2}]]
-
-    # Bias resistors in series from the innermost bar, both free ends at the bottom
-    set bars {}
-    for {set k 0} {$k < $bar_count} {incr k} {
-        lappend bars [expr {$res_d + 0.83 * ($k - ($bar_count - 1) / 2.0)}]
-    }
-    set res_bottom [expr {$res_y - 38.5}]
-    set res_top [expr {$res_y + 38.5}]
-    for {set k 0} {$k + 1 < $bar_count} {incr k} {
-        set y [expr {$k % 2 == 0 ? $res_top : $res_bottom}]
-        lappend shapes [list metal1 [expr {[lindex $bars $k] - 0.125}] \
-            [expr {$y - 0.7}] [expr {[lindex $bars $k+1] + 0.125}] [expr {$y + 0.7}]]
-    }
-    lappend shapes [list metal1 $bus_in 5.0 [expr {[lindex $bars 0] + 0.125}] 5.6]
-
-    set last [lindex $bars end]
-    lappend shapes [list metal1 [expr {$last - 0.2}] 3.6 [expr {$last + 0.2}] \
-        [expr {$res_bottom - 0.7}]]
-    lappend shapes [list metal2 [expr {$last - 0.2}] 3.6 [expr {$last + 1.0}] 4.2]
-    lappend shapes [list via1 [expr {$last - 0.2}] 3.7 [expr {$last + 0.2}] 4.1]
-    lappend shapes [list via2 [expr {$last + 0.5}] 3.7 [expr {$last + 0.9}] 4.1]
+    # Well rings to the vtune bus and the sources and drains to vss at the top
+    # The vtune line on metal1 joins both rings' outboard sides; the source and drain straps
+    # cross it on metal2.
+    lappend shapes [list metal1 [expr {$ring_side - 0.2}] 2.5 [expr {$ring_side + 0.2}] \
+        $well_top]
+    lappend shapes [list via1 [expr {$ring_side - 0.13}] 2.6 [expr {$ring_side + 0.13}] 3.0]
+    lappend shapes [list metal2 $rail_in $rail_bottom $rail_out [expr {$height - 1.5}]]
+    lappend shapes [list via1 [expr {$rail_in + 0.1}] [expr {$height - 1.9}] \
+        [expr {$rail_out - 0.1}] [expr {$height - 1.6}]]
 
     # Paint both halves, contacts after the layers they join
     # The MIM generator puts its bottom-plate via3 strap on the cell's +x edge, so the
@@ -768,6 +825,7 @@ proc draw_varactor {} {
         tn metal4 2.0 [expr {$height - 1.0}] 22.0 $height \
         vtune metal2 -$half 2.5 [expr {1.0 - $half}] 3.1 \
         vvar metal3 -$half 3.6 [expr {1.0 - $half}] 4.2 \
+        vvar_low metal3 -$half 4.7 [expr {1.0 - $half}] 5.3 \
         vss metal1 -$ring_out 20.0 -$ring_in 21.0]
     foreach {name layer x1 y1 x2 y2} $ports {
         box [format %.3fum $x1] [format %.3fum $y1] \
@@ -775,20 +833,20 @@ proc draw_varactor {} {
         label $name c $layer
         port make
     }
-
-    # Gate node names for the extracted netlist
-    foreach {name side} {gp -1 gn 1} {
-        set x1 [expr {$side > 0 ? $bus_in : -$bus_out}]
-        set x2 [expr {$side > 0 ? $bus_out : -$bus_in}]
-        box [format %.3fum $x1] 40um [format %.3fum $x2] 41um
-        label $name c metal1
-    }
     select clear
+
+    # Gate bus pieces on metal2 for the core's net labels: upper tp, upper tn, lower tp, lower tn
+    set labels {}
+    foreach gate $gates {
+        lassign $gate d1 y1 d2 y2
+        lappend labels [list [expr {-$d2}] $y1 [expr {-$d1}] $y2] [list $d1 $y1 $d2 $y2]
+    }
+    return $labels
 }
 
 proc draw_core {} {
     # Block heights, bottom to top; each block's spine segment spans its whole height
-    set varactor_height 101.5
+    set varactor_height 166.8
     set bank_height 140.0
     set pair_height 20.6
     set bank_y $varactor_height
@@ -796,7 +854,7 @@ proc draw_core {} {
     set top [expr {$pair_y + $pair_height}]
     set edge 120.0
 
-    draw_varactor
+    set gates [draw_varactor]
     draw_bank
     draw_pair
     cellname create core
@@ -818,9 +876,25 @@ proc draw_core {} {
     # Pair tail out to the left edge
     paint_box metal2 -$edge [expr {$pair_y + 1.5}] -22.5 [expr {$pair_y + 5.5}]
 
-    # Varactor tune and gate bias out to the left edge
-    paint_box metal2 -$edge 2.5 -81.5 3.1
-    paint_box metal3 -$edge 3.6 -81.5 4.2
+    # Varactor tune and gate biases out to the left edge
+    paint_box metal2 -$edge 2.5 -90.7 3.1
+    paint_box metal3 -$edge 3.6 -90.7 4.2
+    paint_box metal3 -$edge 4.7 -90.7 5.3
+
+    # Varactor ring to the bank's vss lane
+    # The varactor's sources and drains sit on vss, and LVS refuses a device that reaches
+    # its net only through the substrate, so the ring joins the lane on metal1.
+    set vss_x 110.0
+    paint_box metal1 89.2 [expr {$bank_y - 2.0}] [expr {$vss_x + 0.3}] [expr {$bank_y - 1.5}]
+    paint_box metal1 [expr {$vss_x - 0.3}] [expr {$bank_y - 2.0}] [expr {$vss_x + 0.3}] [expr {$bank_y + 7.2}]
+    paint_box via1 [expr {$vss_x - 0.13}] [expr {$bank_y + 6.87}] [expr {$vss_x + 0.13}] [expr {$bank_y + 7.13}]
+
+    # Varactor gate nets, named in the top cell so the extraction carries these names
+    foreach name {gate_p gate_n gate_low_p gate_low_n} box $gates {
+        lassign $box x1 y1 x2 y2
+        paint_box metal2 $x1 $y1 $x2 $y2
+        label $name c metal2
+    }
 
     # Bank drives and supplies, already at the edge
     for {set bit 0} {$bit < 4} {incr bit} {
@@ -836,7 +910,8 @@ proc draw_core {} {
         tn metal5 2.0 [expr {$top - 1.0}] 22.0 $top \
         tail metal2 -$edge [expr {$pair_y + 1.5}] [expr {0.5 - $edge}] [expr {$pair_y + 5.5}] \
         vtune metal2 -$edge 2.5 [expr {0.5 - $edge}] 3.1 \
-        vvar metal3 -$edge 3.6 [expr {0.5 - $edge}] 4.2
+        vvar metal3 -$edge 3.6 [expr {0.5 - $edge}] 4.2 \
+        vvar_low metal3 -$edge 4.7 [expr {0.5 - $edge}] 5.3
     foreach {name layer x1 y1 x2 y2} $ports {
         paint_box $layer $x1 $y1 $x2 $y2
         label $name c $layer
