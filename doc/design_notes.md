@@ -104,6 +104,12 @@ varactor carries a larger share. The differential series resistance at ss_hot is
 above the bank the code 15 figure would be more than twice as large, which is why the bank
 sits next to the pair.
 
+The varactor of two bias groups has five coupling MIMs a side in one column, at about 165 to
+325 um below the port edge. With the same 1.0 pF of varactor branch now spread over five
+MIMs the effective length is 93 um at band code 0 and 72 um at code 15, so 0.25 Ohm and
+0.19 Ohm differential at ss_hot, still inside the budget. This is the same hand calculation
+with the MIM depths read off layout/core.tcl; it was not simulated.
+
 Inside the pair each drain and gate of the net whose bus lies above it rises straight into
 that bus; the others collect on one met2 bus a side and jog on met3 to their own bus at the
 axis. By hand the jog is about 0.45 Ohm (27 via2 cuts, met3, 16 via3 cuts) and the
@@ -217,7 +223,7 @@ frequency by about -0.8 Kvco. `make trim-supply` (doc/runs/trim_supply.txt, extr
 tt, trimmed codes) reads -7 MHz/V at vtune 0.3 V, -15 MHz/V at 0.5 V and -147 MHz/V at 1.3 V
 from 1.62 to 1.98 V. The same tracking is what keeps the C-V curve inside the tuning range
 from 1.62 to 1.98 V, so we kept it and give the pushing in the datasheet. A fixed gate bias
-from a bandgap would remove it at the cost of the band's position at 1.62 V.
+from a bandgap would remove it at the cost of the band's position at 1.62 V. This note describes the varactor before its two bias groups; the next notes replace it.
 
 ## Trim yield at ff_cold
 `make trim-yield` trims 100 model dies at each corner's process, with the spread of ten
@@ -230,3 +236,53 @@ moves the C-V curve up the vtune range as in the supply pushing above, and the c
 further: the steep part of band code 8 runs from about 1.1 to 1.8 V at ff_cold against 0.9 to
 1.5 V at tt (doc/runs/model_sweep.txt). The trim at 27 C and 1.8 V can't see this. It stays
 listed in signoff/pending as trim-yield-ff_cold.
+
+## Fine tune that followed the supply
+The review of the drawn core ran the trim bench at process against supply crossings and
+found that vvar = 0.8 vdd worked only because the specification's corners pair slow process
+with 1.62 V and fast with 1.98 V. With the varactor's source, drain and well all on vtune
+the pfet inverts once the gate falls about 0.7 V below the well, so the bias had to sit high
+and close to the supply. We moved source and drain to vss with the well on vtune. A bare
+5/0.5 um unit then falls steadily from 21 fF at +1.2 V gate to well to about 4 fF at -1.4 V
+at every corner, with no inversion rise (scratch C-V at tt, ss_cold, ss_hot, ff_cold and
+ff_hot). The step sits at about +0.15 V gate to well when cold and +0.35 V when hot, and
+barely moves with process.
+
+## One varactor group at a fixed bias was too narrow
+A single group of 60 units at 1.1 V (scratch tune sweep on the schematic core with 0.62 pF a
+side standing in for the extraction's wiring, tt, band code 7) gave 31 MHz/V at the low end
+and 78 MHz/V at the high end of 0.3 to 1.5 V, peaking at 208 MHz/V, so a shift of the curve
+with corner leaves one end short. With 90 units it rose to 280 MHz/V at the peak, past the
+250 MHz/V that the FM noise allows, with the ends still weak. Two groups whose steps sit
+about half a volt apart (48 units on vvar, 24 on vvar_low) give 190 to 230 MHz/V over most of
+the range. The lower group's bias resistor is twice the upper's, as its share of the gate
+capacitance is half.
+
+## Bias string that read 14 % high
+The first poly string was sized from the kit's 319.8 Ohm/sq and 194.8 Ohm heads, and put
+vvar at 1.255 V instead of 1.10 V at tt (scratch varactor C-V run). The short segments carry
+a larger share of head resistance than that estimate, and the body runs nearer 995 Ohm/um
+than 914. We size the string from a simulated resistance against length instead.
+
+## Gate bias against the supply headroom
+A bias of 10 uA into poly moves about 15 % with the res corner and +0.6e-3/K with
+temperature, half the rate at which the varactor's step moves. At ss_hot (res high, 125 C)
+it reached 1.28 V for 1.10 V at tt, so 1.10 V is about the highest nominal value that keeps
+0.25 V of headroom at 1.62 V. With it the hot, res-low corners ran short of Kvco (scratch trim
+runs: 154 MHz/V mean over 0.5 to 1.3 V at ff_hot), because the bias falls there while the
+step moves up. An n+ diffusion string (res_generic_nd, +1.6e-3/K) follows the step with
+temperature, and at the same headroom gave 162 MHz/V at ff_hot and 153 MHz/V at tt, 1.98 V,
+125 C. Its resistance also depends on the process corner (4.5 % higher at ff than at tt), so
+a first nominal value of 1.12 V reached 1.42 V at ff, 125 C, 1.62 V with res high, and the
+pfet source ran into triode there. The string now sits at 1.01 V at tt, which keeps the top
+tap at or under 1.31 V at every 1.62 V combination.
+
+## Band trim landing a step off
+The tester measures the band probes at amplitude code 4 and the die then runs at its own
+amplitude code. The varactor's large-signal capacitance at the tune point depends on the
+gate swing, so a die that trims to a low amplitude code runs at another frequency than the
+probes predicted. A scratch trim at ss, 27 C, 1.8 V took band code 5 and read 2.453 GHz at
+vtune 0.8 V, about 20 MHz further off than half a band step. The reach at both ends still
+holds (54 MHz at 0.3 V at ss_cold), so the tester flow is kept. Probing the band again at the
+trimmed amplitude code would remove most of it at two more tester measurements.
+
