@@ -1,6 +1,6 @@
 * Nittank model parameters: core loaded by the buffer, tail current and supplies, without the spiral
 .param vdd=1.8
-.param b0=0 b1=0 b2=0 b3=0 a0=0 a1=0 a2=1 pair=1 tune=0.9 swing=1.0 frequency=2.4g
+.param b0=0 b1=0 b2=0 b3=0 a0=0 a1=0 a2=1 pair_on=1 tune=0.9 swing=1.0 frequency=2.4g
 .include ../blocks/nittank.spice
 
 vsupply vdd 0 {vdd}
@@ -15,7 +15,9 @@ vtp tp 0 dc {vdd} ac 0.5 sin({vdd} {swing/2} {frequency})
 vtn tn 0 dc {vdd} ac 0.5 180 sin({vdd} {-swing/2} {frequency})
 
 * codes and enable through 1 kOhm into ctrl; the enable turns the pair on
-ven en_drive 0 {pair*vdd}
+* The switch is pair_on, not pair: with the schematic core the deck holds a subcircuit named
+* pair, and ngspice then refuses a parameter of that name.
+ven en_drive 0 {pair_on*vdd}
 ren en_drive en 1k
 vband0 band0_drive 0 {b0*vdd}
 rband0 band0_drive band0 1k
@@ -58,8 +60,8 @@ set wr_singlescale
 set appendwrite
 
 * core admittance at 2.4 GHz, pair on and off, at band code 0 and each bit alone
-foreach pair 1 0
-  alterparam pair = $pair
+foreach pair_on 1 0
+  alterparam pair_on = $pair_on
   foreach code 0 1 2 4 8
     let bit0 = $code - 2 * floor($code / 2)
     let bit1 = floor($code / 2) - 2 * floor($code / 4)
@@ -79,8 +81,8 @@ foreach pair 1 0
 end
 
 * varactor: the same at band code 0 over the tune range, pair off, with the share of the
-* swing on the varactor gates (net names of the extracted core)
-alterparam pair = 0
+* swing on each group's gates
+alterparam pair_on = 0
 alterparam b0 = 0
 alterparam b1 = 0
 alterparam b2 = 0
@@ -91,12 +93,13 @@ foreach tune 0 0.1 0.2 0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5 1.6 1
   ac lin 1 2.4g 2.4g
   let cdiff = -imag(i(vtp)) / (2 * pi * 2.4e9)
   let tune_value = $tune
-  let coupling = real(v(xcore.xvaractor_gp) - v(xcore.xvaractor_gn))
-  wrdata model_tune.txt tune_value cdiff coupling
+  let coupling = real(v(xcore.gate_p) - v(xcore.gate_n))
+  let coupling_low = real(v(xcore.gate_low_p) - v(xcore.gate_low_n))
+  wrdata model_tune.txt tune_value cdiff coupling coupling_low
 end
 
 * tail current at amplitude code 0 and each bit alone, and the supplies
-alterparam pair = 1
+alterparam pair_on = 1
 alterparam tune = 0.9
 foreach code 0 1 2 4
   let bit0 = $code - 2 * floor($code / 2)
@@ -113,7 +116,8 @@ foreach code 0 1 2 4
   let viref = v(iref)
   let vout = v(outp)
   let vgate = v(vvar)
-  wrdata model_tail.txt itail isupply ibuffer viref vout vgate
+  let vgate_low = v(vvar_low)
+  wrdata model_tail.txt itail isupply ibuffer viref vout vgate vgate_low
 end
 
 * the pair in oscillation: core current under a sine of two swings, pair on and off, band code 0
@@ -122,11 +126,11 @@ alterparam a1 = 0
 alterparam a2 = 1
 foreach swing 1.0 1.5
   alterparam swing = $swing
-  alterparam pair = 1
+  alterparam pair_on = 1
   reset
   tran 2p 6n 0 2p
   wrdata model_swing_on_$swing i(vtp) i(vtn)
-  alterparam pair = 0
+  alterparam pair_on = 0
   reset
   tran 2p 6n 0 2p
   wrdata model_swing_off_$swing i(vtp) i(vtn)

@@ -1,50 +1,60 @@
 // Nittank behavioural model: the LC oscillator as its equations, with the macro's ports.
-// The tank is the spiral (coupled halves with series loss and own capacitance) across the
-// core's capacitance and loss set by the band code and two AC-coupled varactors on vtune, fed
-// by a cross-coupled pair whose differential current is the tail current limited by tanh.
-// Parameters default to what the model bench's block simulations give at the typical corner;
-// the model bench and the records set them from block simulations at each corner.
+// The tank is the spiral (coupled halves with series loss, own capacitance and a lossy
+// substrate branch) across the core's capacitance and loss set by the band code and two groups
+// of AC-coupled varactors on vtune, fed by a cross-coupled pair whose differential current is
+// the tail current limited by tanh.
+// Parameters default to what the model bench's block simulations give at the typical corner,
+// on the schematic core; the model bench and the records set them from block simulations at
+// each corner.
 `include "constants.vams"
 `include "disciplines.vams"
 
 module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn);
     inout vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn;
     electrical vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn;
-    electrical tp, tn, gate_p, gate_n, tail_on, current_p, current_n;
+    electrical tp, tn, gate_p, gate_n, gate_low_p, gate_low_n, tail_on, current_p, current_n, substrate;
 
     // spiral
     parameter real l_tank = 1.962e-09 from (0:inf);
-    parameter real r_tank = 2.898 from (0:inf);
-    parameter real c_tank = 4.281e-14 from [0:inf);
-    parameter real k_tank = 0.5995 from [0:1);
+    parameter real r_tank = 2.775 from (0:inf);
+    parameter real c_tank = 3e-14 from [0:inf);
+    parameter real k_tank = 0.5994 from [0:1);
+    parameter real c_sub = 2e-14 from [0:inf);
+    parameter real r_sub = 1800 from (0:inf);
     parameter real r_scale = 100 from (0:inf);
 
-    // core at band code 0 without the varactor pair; bank bit steps
-    parameter real c_core = 9.635e-13 from (0:inf);
+    // core at band code 0 without the varactor groups; bank bit steps
+    parameter real c_core = 5.673e-13 from (0:inf);
     // The followers' input conductance under their load is negative, so g_core can read below zero (ss_hot).
-    parameter real g_core = 2.67e-05;
-    parameter real c_bit0 = 1.4e-13;
-    parameter real c_bit1 = 2.732e-13;
-    parameter real c_bit2 = 5.418e-13;
-    parameter real c_bit3 = 1.082e-12;
-    parameter real g_bit0 = 5.424e-05;
-    parameter real g_bit1 = 9.146e-05;
-    parameter real g_bit2 = 0.0001868;
-    parameter real g_bit3 = 0.0003874;
+    parameter real g_core = 2.954e-05;
+    parameter real c_bit0 = 1.46e-13;
+    parameter real c_bit1 = 2.919e-13;
+    parameter real c_bit2 = 5.839e-13;
+    parameter real c_bit3 = 1.168e-12;
+    parameter real g_bit0 = 4.174e-05;
+    parameter real g_bit1 = 8.347e-05;
+    parameter real g_bit2 = 0.000167;
+    parameter real g_bit3 = 0.0003339;
 
-    // varactor pair: each gate is coupled to its tank node by c_couple and biased to v_gate
-    // through r_gate; each pfet's C against gate-to-well voltage u is a floor and two rising
-    // tanh steps, c_var / 2 * (1 + tanh((u - v_var) / w_var)) each
-    parameter real c_couple = 5.696e-12 from (0:inf);
-    parameter real v_gate = 1.44;
+    // varactor groups: the upper group's gates are coupled to their tank nodes by c_couple and
+    // biased to v_gate through r_gate, the lower group's by c_couple_low, v_gate_low and
+    // r_gate_low. The upper group's pfets on one side have C against gate-to-well voltage u of a
+    // floor and two rising tanh steps, c_var / 2 * (1 + tanh((u - v_var) / w_var)) each; the
+    // lower group's are var_scale_low times that.
+    parameter real c_couple = 5.454e-12 from (0:inf);
+    parameter real v_gate = 1.067;
     parameter real r_gate = 1.1e6 from (0:inf);
-    parameter real c_var0 = 2.636e-13 from [0:inf);
-    parameter real c_var1 = 5.122e-13 from [0:inf);
-    parameter real v_var1 = 0.231;
-    parameter real w_var1 = 0.1479 from (0:inf);
-    parameter real c_var2 = 6.742e-13 from [0:inf);
-    parameter real v_var2 = 0.1199;
-    parameter real w_var2 = 0.9997 from (0:inf);
+    parameter real c_couple_low = 3.636e-12 from (0:inf);
+    parameter real v_gate_low = 0.5819;
+    parameter real r_gate_low = 2.2e6 from (0:inf);
+    parameter real var_scale_low = 0.5071 from [0:inf);
+    parameter real c_var0 = 1.919e-13 from [0:inf);
+    parameter real c_var1 = 3.618e-13 from [0:inf);
+    parameter real v_var1 = 0.2295;
+    parameter real w_var1 = 0.1383 from (0:inf);
+    parameter real c_var2 = 4.823e-13 from [0:inf);
+    parameter real v_var2 = 0.1874;
+    parameter real w_var2 = 0.6753 from (0:inf);
 
     // tail current at amplitude code 0 and per bit, at iref = i_ref
     parameter real i_tail = 0.003961 from (0:inf);
@@ -56,23 +66,23 @@ module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2,
 
     // pair: differential current saturates over about v_knee of tank voltage at pair_gain times
     // the ideal switched tail current, less a cubic term for the triode region at large swing
-    parameter real v_knee = 0.2166 from (0:inf);
-    parameter real pair_gain = 1.157 from (0:inf);
-    parameter real g_cubic = 7.144e-05;
+    parameter real v_knee = 0.2145 from (0:inf);
+    parameter real pair_gain = 1.146 from (0:inf);
+    parameter real g_cubic = 6.718e-05;
     parameter real t_enable = 1e-9 from (0:inf);
     parameter real q_kick = 2e-15;
 
     // the core's capacitance beyond the varactors' at large swing (pair, buffer, bank),
     // c_pair + c_pair2 v^2 across the tank
-    parameter real c_pair = -8.162e-14;
-    parameter real c_pair2 = 1.496e-13;
+    parameter real c_pair = -8.621e-14;
+    parameter real c_pair2 = 1.305e-13;
 
     // buffer and bias
     parameter real buffer_gain = 0.8124;
     parameter real buffer_shift = 0.9254;
     parameter real r_out = 60 from (0:inf);
     parameter real i_buffer = 0.001933 from [0:inf);
-    parameter real i_bias = 0.000306 from [0:inf);
+    parameter real i_bias = 0.0003144 from [0:inf);
 
     // logic levels
     parameter real v_logic_width = 0.05 from (0:inf);
@@ -129,6 +139,11 @@ module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2,
         I(current_n, vss) <+ (l_half * ddt(V(current_n, vss)) + k_tank * l_half * ddt(V(current_p, vss))
                               + r_tank / 2 * V(current_n, vss) - r_scale * V(vdd, tn)) / r_scale / r_scale;
 
+        // The spiral's oxide and substrate, c_sub in series with r_sub, make its loss rise with
+        // frequency; a series R alone, fitted from 1.8 to 3.2 GHz, reads it 17 % low at 3.75 GHz.
+        I(tp, substrate) <+ ddt(c_sub * V(tp, substrate));
+        I(substrate, tn) <+ V(substrate, tn) / r_sub;
+
         // core across the tank
         v_diff = V(tp, tn);
         I(tp, tn) <+ ddt(c_fixed * v_diff + c_pair2 * pow(v_diff, 3) / 3) + g_total * v_diff;
@@ -141,6 +156,16 @@ module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2,
         I(gate_n, vtune) <+ ddt(varactor_charge(V(gate_n, vtune), c_var0, c_var1, v_var1, w_var1, c_var2, v_var2, w_var2));
         I(gate_p, vss) <+ (V(gate_p, vss) - v_gate) / r_gate;
         I(gate_n, vss) <+ (V(gate_n, vss) - v_gate) / r_gate;
+
+        // lower group
+        I(tp, gate_low_p) <+ c_couple_low * ddt(V(tp, gate_low_p));
+        I(tn, gate_low_n) <+ c_couple_low * ddt(V(tn, gate_low_n));
+        I(gate_low_p, vtune) <+ var_scale_low * ddt(varactor_charge(V(gate_low_p, vtune), c_var0, c_var1, v_var1, w_var1,
+                                                                    c_var2, v_var2, w_var2));
+        I(gate_low_n, vtune) <+ var_scale_low * ddt(varactor_charge(V(gate_low_n, vtune), c_var0, c_var1, v_var1, w_var1,
+                                                                    c_var2, v_var2, w_var2));
+        I(gate_low_p, vss) <+ (V(gate_low_p, vss) - v_gate_low) / r_gate_low;
+        I(gate_low_n, vss) <+ (V(gate_low_n, vss) - v_gate_low) / r_gate_low;
 
         // pair
         tail_current = (i_tail + a0 * i_bit0 + a1 * i_bit1 + a2 * i_bit2) * V(iref, vss) / (i_ref * r_iref) * V(tail_on, vss);

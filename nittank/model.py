@@ -21,6 +21,9 @@ PAIR_FREQUENCY = 2.4e9
 PAIR_SWINGS = (1.0, 1.5)
 SINE_TUNE = 0.9
 WINDOW = trimbench.WINDOW
+# the upper group's pfets' C(u); each group's coupling capacitor, gate bias and share of the upper group's C
+VARACTOR_SHAPE = ("c_var0", "c_var1", "v_var1", "w_var1", "c_var2", "v_var2", "w_var2")
+VARACTOR_GROUPS = {"upper": ("c_couple", "v_gate", None), "lower": ("c_couple_low", "v_gate_low", "var_scale_low")}
 WORKERS = 2
 
 
@@ -30,23 +33,46 @@ class ModelError(RuntimeError):
 
 # tank
 
-def tank_parameters(header_text, netlist, folder):
-    """L, series R and own C of the spiral, fitted to its differential impedance around the band, and its halves' coupling."""
-    sim.run(sim.deck("model_tank.sp", header_text, netlist), "model_tank", folder)
-    table = post.read_table(Path(folder) / "model_tank.txt", 3)
-    frequency, admittance = table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2])
+def spiral_admittance(values, omega):
+    """The spiral's differential admittance: L with series R, its own C, and c_sub in series with r_sub for its substrate."""
+    inductance, resistance, capacitance, substrate_capacitance, substrate_resistance = values
+    return (1 / (resistance + 1j * omega * inductance) + 1j * omega * capacitance
+            + 1 / (substrate_resistance + 1 / (1j * omega * substrate_capacitance)))
+
+
+def spiral_fit(frequency, admittance):
+    """L, R, C, c_sub and r_sub of the spiral from its differential admittance over the band."""
     omega = 2 * np.pi * frequency
+    scale = np.array([1e-9, 1, 1e-15, 1e-15, 1e3])
 
     def residual(values):
-        inductance, resistance, capacitance = values * [1e-9, 1, 1e-15]
-        fitted = 1 / (resistance + 1j * omega * inductance) + 1j * omega * capacitance
-        error = (fitted - admittance) / np.abs(admittance)
+        error = (spiral_admittance(values * scale, omega) - admittance) / np.abs(admittance)
         return np.concatenate([error.real, error.imag])
 
-    found = optimize.least_squares(residual, [2.0, 3.0, 20.0], x_scale=[1, 1, 10])
-    inductance, resistance, capacitance = found.x * [1e-9, 1, 1e-15]
-    if not found.success or np.max(np.abs(found.fun)) > 0.02 or min(inductance, resistance) <= 0:
-        raise ModelError(f"the spiral's impedance does not fit L, R and C (worst error {np.max(np.abs(found.fun)):.3g})")
+    best = None
+    for substrate in ((20.0, 1.0), (50.0, 0.3), (10.0, 3.0)):
+        found = optimize.least_squares(residual, [2.0, 3.0, 20.0, *substrate], x_scale=[1, 1, 10, 10, 1],
+                                       bounds=([0.1, 0, 0, 1e-3, 1e-3], [20, 100, 1000, 1000, 1000]))
+        if found.success and (best is None or found.cost < best.cost):
+            best = found
+    if best is None:
+        raise ModelError("the spiral's impedance fit did not converge")
+    values = best.x * scale
+    worst = np.max(np.abs(best.fun))
+    # The loss sets the swing but is a tenth of |Y| at Q = 10, so it is checked apart.
+    loss = np.max(np.abs(spiral_admittance(values, omega).real / admittance.real - 1))
+    if worst > 0.02 or loss > 0.02 or values[1] <= 0:
+        raise ModelError(f"the spiral's impedance does not fit L, R, C and a substrate branch "
+                         f"(worst error {worst:.3g}, worst loss error {loss:.3g})")
+    return values
+
+
+def tank_parameters(header_text, netlist, folder):
+    """The spiral's L, R, C and substrate branch, fitted to its differential impedance around the band, and its halves' coupling."""
+    sim.run(sim.deck("model_tank.sp", header_text, netlist), "model_tank", folder)
+    table = post.read_table(Path(folder) / "model_tank.txt", 3)
+    inductance, resistance, capacitance, substrate_capacitance, substrate_resistance = spiral_fit(
+        table[:, 0], 1 / (table[:, 1] + 1j * table[:, 2]))
 
     # Each half with both ends' common-mode current sees l_half (1 - k); differentially 2 l_half (1 + k).
     common = np.loadtxt(Path(folder) / "model_tank_common.txt", ndmin=2)
@@ -58,51 +84,73 @@ def tank_parameters(header_text, netlist, folder):
     coupling = (1 - 2 * ratio) / (1 + 2 * ratio)
     if not 0 <= coupling < 1:
         raise ModelError(f"the spiral's halves read a coupling of {coupling:.3g}")
-    return {"l_tank": inductance, "r_tank": resistance, "c_tank": max(capacitance, 0.0), "k_tank": coupling}
+    return {"l_tank": inductance, "r_tank": resistance, "c_tank": capacitance, "k_tank": coupling,
+            "c_sub": substrate_capacitance, "r_sub": substrate_resistance}
 
 
 # core, tail and supply
 
 def varactor_shape(values, gate):
-    """A pfet's C against gate-to-well voltage: a floor and two rising tanh steps."""
+    """The upper group's pfets' C against gate-to-well voltage: a floor and two rising tanh steps."""
     base, sharp, sharp_middle, sharp_width, broad, broad_middle, broad_width = values
     return (base + sharp / 2 * (1 + np.tanh((gate - sharp_middle) / sharp_width))
             + broad / 2 * (1 + np.tanh((gate - broad_middle) / broad_width)))
 
 
-def varactor_fit(gate, capacitance):
-    """The pfet's C(u) as a floor and two rising tanh steps, a sharp one where the curve is steepest and a broad one."""
+def varactor_charge(values, gate):
+    """The charge of varactor_shape up to a constant, as the Verilog-A model writes it."""
+    base, sharp, sharp_middle, sharp_width, broad, broad_middle, broad_width = values
+    return (base * gate + sharp / 2 * (gate + sharp_width * np.log(np.cosh((gate - sharp_middle) / sharp_width)))
+            + broad / 2 * (gate + broad_width * np.log(np.cosh((gate - broad_middle) / broad_width))))
+
+
+def varactor_fit(gate, capacitance, gate_low, capacitance_low):
+    """The upper group's C(u) as a floor and two rising tanh steps, a sharp one where its curve is steepest
+    and a broad one, and the lower group's C(u) as a share of it, fitted on both groups' points at once."""
     order = np.argsort(gate)
-    gate, picofarads = gate[order], capacitance[order] * 1e12
-    steepest = gate[np.argmax(np.diff(picofarads))] + (gate[1] - gate[0]) / 2
-    span = picofarads.max() - picofarads.min()
-    lower = [0, 0, gate[0] - 1, 0.02, 0, gate[0] - 3, 0.05]
-    upper = [100, 100, gate[-1] + 1, 2, 100, gate[-1] + 3, 5]
+    slopes = np.diff(capacitance[order]) / np.diff(gate[order])
+    steepest = (gate[order][np.argmax(slopes)] + gate[order][np.argmax(slopes) + 1]) / 2
+    points = np.concatenate([gate, gate_low])
+    picofarads = np.concatenate([capacitance, capacitance_low]) * 1e12
+    lower_points = np.arange(len(points)) >= len(gate)
+    span = np.ptp(capacitance) * 1e12
+
+    def residual(values):
+        shape = varactor_shape(values[:-1], points)
+        return np.where(lower_points, values[-1] * shape, shape) - picofarads
+
+    lower = [0, 0, points.min() - 1, 0.02, 0, points.min() - 3, 0.05, 0.05]
+    upper = [100, 100, points.max() + 1, 2, 100, points.max() + 3, 5, 20]
+    share = np.median(capacitance_low) / np.median(capacitance)
     best = None
     for broad_width in (0.4, 0.8, 1.5):
-        start = [picofarads.min(), 0.7 * span, steepest, 0.1, 0.3 * span, steepest + 0.3, broad_width]
-        found = optimize.least_squares(lambda values: varactor_shape(values, gate) - picofarads, start, bounds=(lower, upper))
+        start = [0.5 * capacitance.min() * 1e12, 0.7 * span, steepest, 0.1, 0.3 * span, steepest, broad_width, share]
+        found = optimize.least_squares(residual, start, bounds=(lower, upper))
         if found.success and (best is None or found.cost < best.cost):
             best = found
-    worst = np.max(np.abs(varactor_shape(best.x, gate) - picofarads)) if best else np.inf
+    worst = np.max(np.abs(best.fun)) if best is not None else np.inf
     if worst > 0.03 * span:
-        raise ModelError(f"the varactor's C(u) does not fit two tanh steps (worst {worst * 1e3:.3g} fF of {span * 1e3:.3g} fF)")
-    return best.x * [1e-12, 1e-12, 1, 1, 1e-12, 1, 1]
+        raise ModelError(f"the varactor groups' C(u) does not fit two tanh steps (worst {worst * 1e3:.3g} fF "
+                         f"of {span * 1e3:.3g} fF)")
+    return best.x[:-1] * [1e-12, 1e-12, 1, 1, 1e-12, 1, 1], best.x[-1]
 
 
-def varactor_split(capacitance, coupling):
-    """Coupling capacitor, the rest of the core, and each pfet's C, from the tune sweep.
+def varactor_split(capacitance, coupling, coupling_low):
+    """The rest of the core, each group's coupling capacitor and each group's pfet C, from the tune sweep.
 
-    With c_couple in series with the pfet's C_v on each side, the differential capacitance is
-    C_rest + c_couple (1 - coupling) / 2 and coupling = c_couple / (c_couple + C_v).
+    With c_couple in series with the pfets' C_v on each side of a group, that group adds
+    c_couple (1 - coupling) / 2 to the differential capacitance, where coupling = c_couple / (c_couple + C_v)
+    is the share of the swing on its gates.
     """
-    slope, rest = np.polyfit(1 - coupling, capacitance, 1)
-    couple = 2 * slope
-    residual = np.max(np.abs(rest + slope * (1 - coupling) - capacitance))
-    if not couple > 0 or residual > 0.01 * (capacitance.max() - capacitance.min()):
-        raise ModelError(f"the tune sweep does not read as a coupling capacitor in series with the varactor "
-                         f"(c_couple {couple * 1e12:.3g} pF, worst {residual * 1e15:.3g} fF)")
-    return couple, rest, couple * (1 / coupling - 1)
+    design = np.column_stack([np.ones_like(capacitance), (1 - coupling) / 2, (1 - coupling_low) / 2])
+    if np.linalg.matrix_rank(design / np.abs(design).max(axis=0)) < 3:
+        raise ModelError("the two groups' coupling does not vary apart over the tune sweep, so their capacitors can't be told apart")
+    (rest, couple, couple_low), *_ = np.linalg.lstsq(design, capacitance, rcond=None)
+    residual = np.max(np.abs(design @ [rest, couple, couple_low] - capacitance))
+    if not (couple > 0 and couple_low > 0) or residual > 0.01 * np.ptp(capacitance):
+        raise ModelError(f"the tune sweep does not read as two coupling capacitors in series with the varactor groups "
+                         f"(c_couple {couple * 1e12:.3g} pF and {couple_low * 1e12:.3g} pF, worst {residual * 1e15:.3g} fF)")
+    return rest, couple, couple_low, couple * (1 / coupling - 1), couple_low * (1 / coupling_low - 1)
 
 
 def fundamental(folder, name, frequency, swing):
@@ -160,22 +208,20 @@ def fundamental_pair(folder):
     return found
 
 
-def model_varactor(parameters, swing, tune):
-    """Differential capacitance of the model's varactor pair at the fundamental of a sine of the given swing.
+def model_varactor(parameters, swing, tune, group):
+    """Differential capacitance of one of the model's varactor groups at the fundamental of a sine of the given swing.
 
-    Each side's charge passes the coupling capacitor and the pfet in series, so the gate moves by x
+    Each side's charge passes the coupling capacitor and the pfets in series, so the gate moves by x
     where c_couple (v - x) = Q(u + x) - Q(u).
     """
-    names = ("c_var0", "c_var1", "v_var1", "w_var1", "c_var2", "v_var2", "w_var2")
-    values = [parameters[name] for name in names]
-    scaled = [value * 1e12 if name.startswith("c_") else value for name, value in zip(names, values)]
-    couple = parameters["c_couple"] * 1e12
-    start = parameters["v_gate"] - tune
+    couple_name, gate_name, share_name = VARACTOR_GROUPS[group]
+    values = [parameters[name] * 1e12 if name.startswith("c_") else parameters[name] for name in VARACTOR_SHAPE]
+    share = parameters[share_name] if share_name else 1.0
+    couple = parameters[couple_name] * 1e12
+    start = parameters[gate_name] - tune
 
     def charge(u):
-        base, sharp, sharp_middle, sharp_width, broad, broad_middle, broad_width = scaled
-        return (base * u + sharp / 2 * (u + sharp_width * np.log(np.cosh((u - sharp_middle) / sharp_width)))
-                + broad / 2 * (u + broad_width * np.log(np.cosh((u - broad_middle) / broad_width))))
+        return share * varactor_charge(values, u)
 
     theta = np.linspace(0, 2 * np.pi, 721)[:-1]
     node = swing / 2 * np.sin(theta)
@@ -189,7 +235,8 @@ def model_varactor(parameters, swing, tune):
 
 def large_signal_capacitance(parameters, pair):
     """c_pair and c_pair2: the core's capacitance beyond the model's own at each swing, as c_pair + c_pair2 v^2."""
-    excess = {swing: found[0] - parameters["c_core"] - model_varactor(parameters, swing, SINE_TUNE)
+    excess = {swing: found[0] - parameters["c_core"] - sum(model_varactor(parameters, swing, SINE_TUNE, group)
+                                                           for group in VARACTOR_GROUPS)
               for swing, found in pair.items()}
     (low, low_excess), (high, high_excess) = sorted(excess.items())
     square = (high_excess - low_excess) / ((high**2 - low**2) / 4)
@@ -205,8 +252,8 @@ def block_parameters(header_text, netlist, folder, vdd):
     sim.run(sim.deck("model_blocks.sp", header_text, netlist, [(r"^foreach tune .*$", f"foreach tune {tunes}")]),
             "model_blocks", folder)
     core = post.read_table(Path(folder) / "model_core.txt", 4)
-    tune = post.read_table(Path(folder) / "model_tune.txt", 4)
-    tail = post.read_table(Path(folder) / "model_tail.txt", 7)
+    tune = post.read_table(Path(folder) / "model_tune.txt", 5)
+    tail = post.read_table(Path(folder) / "model_tail.txt", 8)
     if len(core) != 10 or len(tail) != 4 or len(tune) != len(tunes.split()):
         raise ModelError(f"model_blocks wrote {len(core)} core, {len(tune)} tune and {len(tail)} tail rows")
 
@@ -214,9 +261,9 @@ def block_parameters(header_text, netlist, folder, vdd):
     # triode for most of the cycle (doc/design_notes.md).
     on, off = core[:5], core[5:]
     capacitance, loss = off[:, 1], off[:, 2]
-    itail, isupply, ibuffer, viref, vout, vgate = tail[:, 1:].T
-    couple, rest, varactor = varactor_split(tune[:, 2], tune[:, 3])
-    base, sharp, sharp_middle, sharp_width, broad, broad_middle, broad_width = varactor_fit(vgate[0] - tune[:, 1], varactor)
+    itail, isupply, ibuffer, viref, vout, vgate, vgate_low = tail[:, 1:].T
+    rest, couple, couple_low, varactor, varactor_low = varactor_split(tune[:, 2], tune[:, 3], tune[:, 4])
+    shape, share = varactor_fit(vgate[0] - tune[:, 1], varactor, vgate_low[0] - tune[:, 1], varactor_low)
     code4_tail = itail[3]
     pair = fundamental_pair(folder)
     knee, gain, cubic = pair_parameters(off[0, 2] - on[0, 2], code4_tail, {swing: found[1] for swing, found in pair.items()})
@@ -225,13 +272,10 @@ def block_parameters(header_text, netlist, folder, vdd):
         "g_core": loss[0],
         "c_couple": couple,
         "v_gate": vgate[0],
-        "c_var0": base,
-        "c_var1": sharp,
-        "v_var1": sharp_middle,
-        "w_var1": sharp_width,
-        "c_var2": broad,
-        "v_var2": broad_middle,
-        "w_var2": broad_width,
+        "c_couple_low": couple_low,
+        "v_gate_low": vgate_low[0],
+        "var_scale_low": share,
+        **dict(zip(VARACTOR_SHAPE, shape)),
         "i_tail": itail[0],
         "r_iref": viref[0] / 50e-6,
         "v_knee": knee,
@@ -311,7 +355,7 @@ def sweep():
 YIELD_DIES = 100
 YIELD_SAMPLES = 10
 YIELD_SEED = 7
-SPREAD = ("c_core", "c_bit0", "c_bit1", "c_bit2", "c_bit3", "c_var1", "v_var1", "c_var2", "v_var2",
+SPREAD = ("c_core", "c_bit0", "c_bit1", "c_bit2", "c_bit3", "c_var1", "v_var1", "c_var2", "v_var2", "var_scale_low",
           "i_tail", "i_bit0", "i_bit1", "i_bit2")
 REACH = {"wide": (0.3, 1.5), "stretch": (0.5, 1.3)}
 

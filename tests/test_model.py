@@ -4,42 +4,99 @@ import pytest
 from nittank import logic, model
 
 
-def test_varactor_fit_recovers_two_steps():
-    gate = np.arange(-0.36, 1.45, 0.1)
-    truth = [0.26, 0.5, 0.23, 0.15, 0.67, 0.12, 1.0]
-    capacitance = model.varactor_shape(truth, gate) * 1e-12
-    fitted = model.varactor_fit(gate, capacitance)
-    scaled = fitted * [1e12, 1e12, 1, 1, 1e12, 1, 1]
+def test_spiral_fit_recovers_the_substrate_branch():
+    frequency = np.linspace(1.8e9, 3.2e9, 15)
+    truth = [1.96e-9, 2.8, 30e-15, 20e-15, 1800]
+    found = model.spiral_fit(frequency, model.spiral_admittance(truth, 2 * np.pi * frequency))
+    assert found == pytest.approx(truth, rel=1e-4)
+
+
+def test_spiral_fit_refuses_an_impedance_without_a_winding():
+    frequency = np.linspace(1.8e9, 3.2e9, 15)
+    admittance = 1e-3 + 1j * 2 * np.pi * frequency * 1e-12 * np.cos(frequency / 1e8)
+    with pytest.raises(model.ModelError):
+        model.spiral_fit(frequency, admittance)
+
+
+TRUTH = [0.19, 0.36, 0.23, 0.14, 0.48, 0.19, 0.68]
+PARAMETERS = {"c_couple": 5.45e-12, "v_gate": 1.07, "c_couple_low": 3.64e-12, "v_gate_low": 0.58, "var_scale_low": 0.51,
+              **{name: value * (1e-12 if name.startswith("c_") else 1) for name, value in zip(model.VARACTOR_SHAPE, TRUTH)}}
+
+
+def test_varactor_fit_recovers_both_groups():
+    tune = np.arange(0, 1.81, 0.1)
+    gate, gate_low = 1.07 - tune, 0.58 - tune
+    capacitance = model.varactor_shape(TRUTH, gate) * 1e-12
+    capacitance_low = 0.51 * model.varactor_shape(TRUTH, gate_low) * 1e-12
+    shape, share = model.varactor_fit(gate, capacitance, gate_low, capacitance_low)
+    scaled = shape * [1e12, 1e12, 1, 1, 1e12, 1, 1]
+    assert share == pytest.approx(0.51, rel=1e-3)
     assert np.max(np.abs(model.varactor_shape(scaled, gate) - capacitance * 1e12)) < 1e-3
+    assert np.max(np.abs(share * model.varactor_shape(scaled, gate_low) - capacitance_low * 1e12)) < 1e-3
 
 
 def test_varactor_fit_refuses_a_curve_without_a_step():
-    gate = np.arange(-0.36, 1.45, 0.1)
+    tune = np.arange(0, 1.81, 0.1)
+    gate, gate_low = 1.07 - tune, 0.58 - tune
     capacitance = (1.3 + 0.2 * np.cos(4 * gate)) * 1e-12
     with pytest.raises(model.ModelError):
-        model.varactor_fit(gate, capacitance)
+        model.varactor_fit(gate, capacitance, gate_low, (0.6 + 0.1 * np.cos(4 * gate_low)) * 1e-12)
 
 
-def test_varactor_split_reads_the_series_capacitor():
-    couple, rest = 5.7e-12, 0.96e-12
-    varactor = np.linspace(0.5e-12, 1.3e-12, 19)
-    coupling = couple / (couple + varactor)
-    capacitance = rest + couple * varactor / (couple + varactor) / 2
-    found_couple, found_rest, found_varactor = model.varactor_split(capacitance, coupling)
-    assert found_couple == pytest.approx(couple)
-    assert found_rest == pytest.approx(rest)
-    assert np.allclose(found_varactor, varactor)
+def tune_sweep(rest, couple, couple_low):
+    tune = np.arange(0, 1.81, 0.1)
+    varactor = model.varactor_shape(TRUTH, 1.07 - tune) * 1e-12
+    varactor_low = 0.51 * model.varactor_shape(TRUTH, 0.58 - tune) * 1e-12
+    coupling, coupling_low = couple / (couple + varactor), couple_low / (couple_low + varactor_low)
+    capacitance = rest + couple * varactor / (couple + varactor) / 2 + couple_low * varactor_low / (couple_low + varactor_low) / 2
+    return capacitance, coupling, coupling_low, varactor, varactor_low
 
 
-def test_model_varactor_at_small_swing_is_the_series_pair():
-    parameters = {"c_couple": 5.7e-12, "v_gate": 1.44, "c_var0": 0.26e-12, "c_var1": 0.5e-12, "v_var1": 0.23,
-                  "w_var1": 0.15, "c_var2": 0.67e-12, "v_var2": 0.12, "w_var2": 1.0}
+def test_varactor_split_reads_both_series_capacitors():
+    capacitance, coupling, coupling_low, varactor, varactor_low = tune_sweep(0.57e-12, 5.45e-12, 3.64e-12)
+    rest, couple, couple_low, found, found_low = model.varactor_split(capacitance, coupling, coupling_low)
+    assert rest == pytest.approx(0.57e-12)
+    assert couple == pytest.approx(5.45e-12)
+    assert couple_low == pytest.approx(3.64e-12)
+    assert np.allclose(found, varactor) and np.allclose(found_low, varactor_low)
+
+
+def test_varactor_split_refuses_groups_that_move_together():
+    capacitance, coupling, _, _, _ = tune_sweep(0.57e-12, 5.45e-12, 3.64e-12)
+    with pytest.raises(model.ModelError):
+        model.varactor_split(capacitance, coupling, coupling)
+
+
+def test_varactor_split_refuses_a_sweep_that_is_no_series_pair():
+    capacitance, coupling, coupling_low, _, _ = tune_sweep(0.57e-12, 5.45e-12, 3.64e-12)
+    with pytest.raises(model.ModelError):
+        model.varactor_split(capacitance[::-1], coupling, coupling_low)
+
+
+@pytest.mark.parametrize("group", sorted(model.VARACTOR_GROUPS))
+def test_model_varactor_at_small_swing_is_each_group_in_series(group):
     tune = 0.9
-    values = [parameters[name] * (1e12 if name.startswith("c_var") else 1) for name in
-              ("c_var0", "c_var1", "v_var1", "w_var1", "c_var2", "v_var2", "w_var2")]
-    pfet = model.varactor_shape(values, parameters["v_gate"] - tune) * 1e-12
-    series = parameters["c_couple"] * pfet / (parameters["c_couple"] + pfet)
-    assert model.model_varactor(parameters, 0.002, tune) == pytest.approx(series / 2, rel=1e-3)
+    couple_name, gate_name, share_name = model.VARACTOR_GROUPS[group]
+    share = PARAMETERS[share_name] if share_name else 1.0
+    pfet = share * model.varactor_shape(TRUTH, PARAMETERS[gate_name] - tune) * 1e-12
+    series = PARAMETERS[couple_name] * pfet / (PARAMETERS[couple_name] + pfet)
+    assert model.model_varactor(PARAMETERS, 0.002, tune, group) == pytest.approx(series / 2, rel=1e-3)
+
+
+def test_model_varactor_charge_is_the_shape_integrated():
+    gate = np.linspace(-1.5, 1.5, 3001)
+    charge = model.varactor_charge(TRUTH, gate)
+    assert np.allclose(np.gradient(charge, gate)[1:-1], model.varactor_shape(TRUTH, gate)[1:-1], rtol=1e-4)
+
+
+def test_large_signal_capacitance_takes_both_groups_out():
+    parameters = {**PARAMETERS, "c_core": 0.57e-12}
+    groups = {swing: sum(model.model_varactor(parameters, swing, model.SINE_TUNE, group) for group in model.VARACTOR_GROUPS)
+              for swing in model.PAIR_SWINGS}
+    pair = {swing: (parameters["c_core"] + groups[swing] - 0.08e-12 + 0.13e-12 * swing**2 / 4, 0.0) for swing in model.PAIR_SWINGS}
+    linear, square = model.large_signal_capacitance(parameters, dict(reversed(pair.items())))
+    assert linear == pytest.approx(-0.08e-12, rel=1e-6)
+    assert square == pytest.approx(0.13e-12, rel=1e-6)
 
 
 def test_tanh_fundamental_limits():

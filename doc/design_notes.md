@@ -216,6 +216,20 @@ now carry their current as an inner node's voltage and every capacitance is a ch
 ddt. The model's inner nodes also can't take .ic, so the model bench starts the model from
 an enable edge, with a small charge kick standing in for the pair's mismatch and noise.
 
+## Model spiral loss above its fitted band
+On the schematic core with the two varactor groups, band code 0 runs at 3.4 to 3.75 GHz,
+above the 1.8 to 3.2 GHz over which the model bench fits the spiral. The model's spiral was
+L with a series R and its own C, whose loss falls as 1/f^2 while the substrate's rises as
+f^2; at 3.75 GHz it read 17 % less loss than the spiral. At ff_cold the model then swung
+2.17 V at band code 0 against the transistors' 1.82 V and ran 1.6 % low. The model's spiral
+now carries its oxide and substrate as c_sub in series with r_sub across the tank, which the
+bench fits to the spiral's admittance within 1e-8 of |Y|, and ff_cold reads 0.72 %. Band code 0
+stays the worst code, 1.1 to 1.2 % high at ss_cold, ss_hot and ff_hot_rc_high. With vtune
+held by 100 pF in both runs at ss_hot, the swings match (1.85 and 1.86 V) and the model runs
+1.4 % high, though its capacitance under a 1.86 V sine matches the transistors'. The
+transistors' tank also carries a 0.1 V common mode at twice the frequency from the tail,
+which the model has no source for.
+
 ## Supply pushing through the varactor gate bias
 The plan expected the AC-coupled varactor gates to remove supply pushing. They would, with a
 fixed gate bias, but vvar is 0.8 vdd, so a supply step moves every gate by 0.8 of it and the
