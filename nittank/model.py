@@ -356,7 +356,7 @@ YIELD_DIES = 100
 YIELD_SAMPLES = 10
 YIELD_SEED = 7
 SPREAD = ("c_core", "c_bit0", "c_bit1", "c_bit2", "c_bit3", "c_var1", "v_var1", "c_var2", "v_var2", "var_scale_low",
-          "i_tail", "i_bit0", "i_bit1", "i_bit2")
+          "v_gate", "v_gate_low", "i_tail", "i_bit0", "i_bit1", "i_bit2")
 REACH = {"wide": (0.3, 1.5), "stretch": (0.5, 1.3)}
 
 
@@ -370,16 +370,29 @@ def mismatch_header(header_text, seed):
 
 
 def recentring(transistors, model):
-    """Ratio of the transistor die's frequency to the model's at each vtune; both map vtune to Hz."""
+    """Ratio of the transistor die's frequency to the model's at each point; both map a vtune or a band code to Hz."""
     if sorted(transistors) != sorted(model):
-        raise ModelError(f"the transistor die is measured at vtune {sorted(transistors)}, the model at {sorted(model)}")
+        raise ModelError(f"the transistor die is measured at {sorted(transistors)}, the model at {sorted(model)}")
     ratios = {}
     for tune in sorted(transistors):
         values = (transistors[tune], model[tune])
         if not all(isinstance(value, (int, float)) and np.isfinite(value) and value > 0 for value in values):
-            raise ModelError(f"no ratio at vtune {tune:g} V from {values[0]!r} Hz on transistors and {values[1]!r} Hz in the model")
+            raise ModelError(f"no ratio at {tune:g} from {values[0]!r} Hz on transistors and {values[1]!r} Hz in the model")
         ratios[tune] = values[0] / values[1]
     return ratios
+
+
+def die_offsets(samples, dies, seed):
+    """Offsets of each die from the mean, drawn with the samples' own covariance.
+
+    Each die is a random combination of the samples' deviations, so parameters that move together in
+    the samples (the two gate biases from one current) move together on the dies too.
+    """
+    samples = np.asarray(samples, float)
+    if samples.ndim != 2 or samples.shape[0] < 2 or not np.all(np.isfinite(samples)):
+        raise ModelError(f"the mismatch samples give no spread (shape {samples.shape})")
+    deviations = (samples - samples.mean(axis=0)) / np.sqrt(samples.shape[0] - 1)
+    return np.random.default_rng(seed).normal(size=(dies, samples.shape[0])) @ deviations
 
 
 def reach_dies(reaches):
@@ -401,10 +414,18 @@ def trim_yield():
     nominal_trim = corner_parameters(at_trim, netlist, folder, trimbench.TRIM_VDD)
     nominal_corner = corner_parameters(at_corner, netlist, folder, vdd)
 
-    # The model's curve is re-centred on the nominal transistor die by the ratio of their frequencies at
-    # each vtune of the reach windows, both at that die's codes. Every model die gets the same ratios,
-    # whichever band code it trims to.
-    transistor_band, transistor_amp = trimbench.trim_die(header, netlist, folder)
+    # The model is re-centred on the nominal transistor die: the tester's two band probes at 27 C by
+    # the ratio of the die's frequency to the model's at each probe code, and the curve at the corner
+    # by the same ratio at each vtune of the reach windows, at the die's trimmed codes. Every model die
+    # gets the same ratios, whichever band code it trims to.
+    probes = {}
+    transistor_band, transistor_amp = trimbench.trim_die(header, netlist, folder, probes)
+    model_probes = {code: model_frequency(nominal_trim, folder, code, AMPLITUDE_CODE, trim.TUNE_POINT_V, trimbench.TRIM_VDD,
+                                          f"recentre_model_band{code}")[0] for code in trim.BAND_PROBES}
+    probe_ratios = recentring(probes, model_probes)
+    for code in trim.BAND_PROBES:
+        print(f"recentre: probe band={code} f_transistors_ghz={probes[code] / 1e9:.5f} "
+              f"f_model_ghz={model_probes[code] / 1e9:.5f} ratio={probe_ratios[code]:.5f}")
     tunes = sorted({tune for pair in REACH.values() for tune in pair})
     codes = (transistor_band, transistor_amp)
     measured = trimbench.run_all({f"recentre_vt{tune:g}": (*codes, tune) for tune in tunes}, at_corner, netlist, folder)
@@ -416,39 +437,41 @@ def trim_yield():
         print(f"recentre: vtune={tune:g} band={transistor_band} amp={transistor_amp} "
               f"f_transistors_ghz={transistors[tune] / 1e9:.5f} f_model_ghz={model[tune] / 1e9:.5f} ratio={ratios[tune]:.5f}")
 
-    # spread of the bank, varactor and tail over mismatch samples at the trim's conditions
+    # spread of the bank, varactor, gate bias and tail over mismatch samples at the trim's conditions
     samples = []
     for seed in range(1, YIELD_SAMPLES + 1):
         found = block_parameters(mismatch_header(at_trim, seed), netlist, folder, trimbench.TRIM_VDD)
         samples.append([found[name] for name in SPREAD])
     samples = np.array(samples)
-    sigma = samples.std(axis=0, ddof=1)
-    for name, value, deviation in zip(SPREAD, samples.mean(axis=0), sigma):
+    for name, value, deviation in zip(SPREAD, samples.mean(axis=0), samples.std(axis=0, ddof=1)):
         print(f"spread: {name} mean={value:.5g} sigma={deviation:.3g}")
-
-    generator = np.random.default_rng(YIELD_SEED)
-    offsets = generator.normal(size=(YIELD_DIES, len(SPREAD))) * sigma
+    offsets = die_offsets(samples, YIELD_DIES, YIELD_SEED)
 
     def die(index):
         shifted = dict(zip(SPREAD, offsets[index]))
         at_trim_die = {name: value + shifted.get(name, 0.0) for name, value in nominal_trim.items()}
         at_corner_die = {name: value + shifted.get(name, 0.0) for name, value in nominal_corner.items()}
-        probes = [(code, model_frequency(at_trim_die, folder, code, AMPLITUDE_CODE, trim.TUNE_POINT_V,
-                                         trimbench.TRIM_VDD, f"die{index}_band{code}")[0]) for code in trim.BAND_PROBES]
-        band = trim.band_code(probes)
-        reach = {tune: model_frequency(at_corner_die, folder, band, AMPLITUDE_CODE, tune, vdd, f"die{index}_tune{tune:g}")[0]
-                 for pair in REACH.values() for tune in pair}
-        return band, reach
+        found = {code: model_frequency(at_trim_die, folder, code, AMPLITUDE_CODE, trim.TUNE_POINT_V,
+                                       trimbench.TRIM_VDD, f"die{index}_band{code}")[0] for code in trim.BAND_PROBES}
+        bands = {"raw": trim.band_code(list(found.items())),
+                 "recentred": trim.band_code([(code, frequency * probe_ratios[code]) for code, frequency in found.items()])}
+        reach = {}
+        for band in set(bands.values()):
+            reach[band] = {tune: model_frequency(at_corner_die, folder, band, AMPLITUDE_CODE, tune, vdd,
+                                                 f"die{index}_band{band}_tune{tune:g}")[0] for tune in tunes}
+        return bands, {"raw": reach[bands["raw"]],
+                       "recentred": {tune: frequency * ratios[tune] for tune, frequency in reach[bands["recentred"]].items()}}
 
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         dies = list(pool.map(die, range(YIELD_DIES)))
-    for index, (band, reach) in enumerate(dies):
-        line = " ".join(f"f{tune:g}v={frequency / 1e9:.4f}" for tune, frequency in reach.items())
-        print(f"die: {index} band={band} {line}")
+    for index, (bands, reach) in enumerate(dies):
+        for kind in ("raw", "recentred"):
+            line = " ".join(f"f{tune:g}v={frequency / 1e9:.4f}" for tune, frequency in reach[kind].items())
+            print(f"die: {index} {kind} band={bands[kind]} {line}")
 
     # both counts
-    met = reach_dies([reach for _, reach in dies])
-    recentred = reach_dies([{tune: frequency * ratios[tune] for tune, frequency in reach.items()} for _, reach in dies])
+    met = reach_dies([reach["raw"] for _, reach in dies])
+    recentred = reach_dies([reach["recentred"] for _, reach in dies])
     print(f"dies = {YIELD_DIES}")
     print(f"transistor_band_code = {transistor_band}")
     print(f"transistor_amp_code = {transistor_amp}")

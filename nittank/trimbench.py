@@ -84,14 +84,20 @@ def run_all(points, header_text, netlist, folder):
         return {name: future.result() for name, future in futures.items()}
 
 
-def trim_die(header, netlist, folder):
-    """Band and amplitude codes of this die from the tester's four measurements at 27 C and 1.8 V."""
+def trim_die(header, netlist, folder, band_probes=None):
+    """Band and amplitude codes of this die from the tester's four measurements at 27 C and 1.8 V.
+
+    band_probes, a dict, receives the two tester frequencies by band code.
+    """
     at_trim = sim.header_at(header, TRIM_TEMPERATURE, TRIM_VDD)
 
     # band code from two tester frequencies
     probes = {f"trim_band{code}": (code, 4, trim.TUNE_POINT_V) for code in trim.BAND_PROBES}
     found = run_all(probes, at_trim, netlist, folder)
-    band = trim.band_code([(code, found[f"trim_band{code}"]["frequency"]) for code in trim.BAND_PROBES])
+    frequencies = {code: found[f"trim_band{code}"]["frequency"] for code in trim.BAND_PROBES}
+    if band_probes is not None:
+        band_probes.update(frequencies)
+    band = trim.band_code(list(frequencies.items()))
 
     # amplitude code from two tester swings at that band code
     probes = {f"trim_amp{code}": (band, code, trim.TUNE_POINT_V) for code in trim.AMPLITUDE_PROBES}

@@ -169,3 +169,22 @@ def test_reach_dies_counts_each_window_and_its_recentred_dies():
     assert model.reach_dies(dies) == {"wide": 1, "stretch": 1}
     scaled = [{tune: frequency * 1.01 for tune, frequency in die.items()} for die in dies]
     assert model.reach_dies(scaled) == {"wide": 2, "stretch": 1}
+
+
+def test_die_offsets_keep_the_samples_correlation_and_spread():
+    # the second column moves with the first at twice the size, the third against it
+    base = np.array([1.0, -2.0, 0.5, 1.5, -1.0])
+    samples = np.column_stack([base, 2 * base + 7.0, -base])
+    offsets = model.die_offsets(samples, 4000, 3)
+    assert offsets.shape == (4000, 3)
+    assert np.allclose(offsets[:, 1], 2 * offsets[:, 0])
+    assert np.allclose(offsets[:, 2], -offsets[:, 0])
+    assert np.std(offsets[:, 0]) == pytest.approx(np.std(base, ddof=1), rel=0.05)
+    assert abs(np.mean(offsets[:, 0])) < 0.1
+
+
+def test_die_offsets_refuse_too_few_or_garbled_samples():
+    with pytest.raises(model.ModelError):
+        model.die_offsets([[1.0, 2.0]], 10, 1)
+    with pytest.raises(model.ModelError):
+        model.die_offsets([[1.0, 2.0], [float("nan"), 1.0]], 10, 1)
