@@ -38,9 +38,9 @@ ivar 0 string 10u
 xs1 string s1 0 sky130_fd_pr__res_generic_nd w=1 l=79
 xs2 s1 s2 0 sky130_fd_pr__res_generic_nd w=1 l=79
 xs3 s2 s3 0 sky130_fd_pr__res_generic_nd w=1 l=79
-xs4 s3 s4 0 sky130_fd_pr__res_generic_nd w=1 l=79
-xs5 s4 low 0 sky130_fd_pr__res_generic_nd w=1 l=79
-xs6 low s6 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs4 s3 low 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs5 low s5 0 sky130_fd_pr__res_generic_nd w=1 l=79
+xs6 s5 s6 0 sky130_fd_pr__res_generic_nd w=1 l=79
 xs7 s6 s7 0 sky130_fd_pr__res_generic_nd w=1 l=79
 xs8 s7 s8 0 sky130_fd_pr__res_generic_nd w=1 l=79
 xs9 s8 s9 0 sky130_fd_pr__res_generic_nd w=1 l=79

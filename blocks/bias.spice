@@ -61,9 +61,9 @@ xmp_var string vpm vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28
 xr_s1 string s1 vss sky130_fd_pr__res_generic_nd w=1 l=79
 xr_s2 s1 s2 vss sky130_fd_pr__res_generic_nd w=1 l=79
 xr_s3 s2 s3 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s4 s3 s4 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s5 s4 low vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s6 low s6 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s4 s3 low vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s5 low s5 vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s6 s5 s6 vss sky130_fd_pr__res_generic_nd w=1 l=79
 xr_s7 s6 s7 vss sky130_fd_pr__res_generic_nd w=1 l=79
 xr_s8 s7 s8 vss sky130_fd_pr__res_generic_nd w=1 l=79
 xr_s9 s8 s9 vss sky130_fd_pr__res_generic_nd w=1 l=79

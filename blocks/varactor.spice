@@ -2,13 +2,15 @@
 
 * A pfet whose source and drain sit at vss cannot invert while its gate stays above ground,
 * so the capacitance falls steadily as vtune lifts the well above the gate. The gates sit at
-* vvar (1.01 V at tt) and vvar_low (0.55 V) from the bias string, and each group's step in the
-* tuning curve lands about half a volt apart, which straightens the curve over 0.3 to 1.5 V.
+* vvar (1.01 V at tt) and vvar_low (0.64 V) from the bias string, and each group's step in the
+* tuning curve lands in its own part of 0.3 to 1.5 V, which straightens the curve.
 .subckt varactor tp tn gate_p gate_n gate_low_p gate_low_n vtune vvar vvar_low vss
 
 * upper group, gates on vvar
-* 48 units of 5/0.5 a side and 5.5 pF of coupling (5.4x the group's peak capacitance); with the
-* lower group Kvco comes to about 180 MHz/V at tt, under the 250 MHz/V that the FM noise allows.
+* 54 units of 5/0.5 a side and 5.5 pF of coupling (4.8x the group's peak capacitance). The
+* upper group sets Kvco over most of the range, and with 48 units the hot, res-low crossings
+* fell under 140 MHz/V; the largest, at slow-fast process and -40 C, is about 215 MHz/V,
+* under the 250 MHz/V that the FM noise allows.
 * Top plates on the tank: the met3 bottom plate's substrate capacitance then sits
 * behind the coupling capacitor, not on the tank.
 * We repeat single-finger units with m= instead of one multi-finger device: the
@@ -21,8 +23,8 @@ xcp2 tp gate_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn0 tn gate_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn1 tn gate_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn2 tn gate_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xmp vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=48 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp vss gate_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=54 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn vss gate_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=54 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrp0 gate_p rp1 vss sky130_fd_pr__res_high_po_0p35 l=150
 xrp1 rp1 rp2 vss sky130_fd_pr__res_high_po_0p35 l=150
 xrp2 rp2 rp3 vss sky130_fd_pr__res_high_po_0p35 l=150
@@ -41,14 +43,15 @@ xrn6 rn6 rn7 vss sky130_fd_pr__res_high_po_0p35 l=150
 xrn7 rn7 vvar vss sky130_fd_pr__res_high_po_0p35 l=150
 
 * lower group, gates on vvar_low
-* Half the units on 3.7 pF of coupling; its bias resistor is twice the upper group's, so
-* each group's gate noise turns into about the same FM noise for its share of Kvco.
+* 18 units on 3.7 pF of coupling, which hold the curve's low end. Its bias resistor is twice
+* the upper group's, and its share of Kvco at mid-rail is under a fifth, so its FM noise stays
+* well below the upper group's.
 xcp_low0 tp gate_low_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcp_low1 tp gate_low_p sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn_low0 tn gate_low_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcn_low1 tn gate_low_n sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-xmp_low vss gate_low_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xmn_low vss gate_low_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=24 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp_low vss gate_low_p vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmn_low vss gate_low_n vss vtune sky130_fd_pr__pfet_01v8 w=5 l=0.5 nf=1 m=18 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xrp_low0 gate_low_p rp_low1 vss sky130_fd_pr__res_high_po_0p35 l=300
 xrp_low1 rp_low1 rp_low2 vss sky130_fd_pr__res_high_po_0p35 l=300
 xrp_low2 rp_low2 rp_low3 vss sky130_fd_pr__res_high_po_0p35 l=300

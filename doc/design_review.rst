@@ -5,8 +5,10 @@ The plan was reviewed before design work by reviewers who had no part in it and 
 worked concrete failing cases through it. The plan carries the fixes. This table keeps
 each finding, its severity, the fix and the test or run that covers it. Cases R10 and
 R11 came from a second reading of the plan and the specification after the first
-circuit existed, and R12 to R19 from a review of the first circuit's waveforms and
-netlists and of the layout plan.
+circuit existed, R12 to R19 from a review of the first circuit's waveforms and
+netlists and of the layout plan, and R20 to R28 from a review of the drawn core, the model
+and the datasheet, with the trim bench run at crossings of process against supply and
+temperature, and of the plan for the fine tune and the quadrature stage.
 
 .. list-table::
    :header-rows: 1
@@ -181,3 +183,74 @@ netlists and of the layout plan.
        1e-3.
      - tests/test_inductor.py with tests/cases/measured_like_spiral.s2p, zero_hz_spiral.s2p
        and swapped_ports.s2p (written by tests/cases/make_spiral_cases.py)
+   * - R20
+     - The varactor gates sat at 0.8 vdd, which follows the C-V curve's process shift only
+       because the corners pair slow process with 1.62 V and fast with 1.98 V. At tt the
+       trimmed frequency moved -147 MHz/V of supply at vtune 1.3 V, and at fs, -40 C,
+       1.98 V the trimmed die kept 8.5 MHz of reach at vtune 1.5 V.
+     - Serious
+     - Sources and drains of the varactor moved to vss with the wells on vtune, the gates
+       split into two groups of 48 and 24 units a side biased about half a volt apart, and
+       both biases taken from 10 uA of iref into an n+ diffusion string, which does not
+       follow vdd. The tester's tune point moved to 0.75 V, the middle of the new curve.
+     - @R20@
+   * - R21
+     - The varactor's inversion edge confined the gate bias near the supply, and a staggered
+       group with its gate near 0.74 V would invert at vtune 1.5 V.
+     - Serious
+     - A pfet with source and drain at vss cannot invert while its gate stays above ground.
+       The biases sit at 1.01 V and 0.55 V at tt, and the upper one stays under
+       vdd - 0.25 V at 1.62 V.
+     - @R21@
+   * - R22
+     - The fine-tune budgets contradicted each other: the reach after the trim needed about
+       158 MHz/V of Kvco where the draft allowed 90, and three varactor groups on
+       1.1 MOhm each would raise the FM noise by 9.5 dB.
+     - Serious
+     - Kvco of 140 to 250 MHz/V at every corner and crossing for at least 15 MHz of reach at
+       each end, and the lower group's bias resistor twice the upper's (2.2 MOhm against
+       1.1 MOhm) for half the capacitance. The trim bench measures each group's share of
+       Kvco by pushing and pulling its bias, and forms the FM noise in .noise from both
+       groups' gates weighted by those shares, with every bias source's noise included.
+     - @R22@
+   * - R23
+     - The quadrature stage's rows on the whole circuit would double the CI time.
+     - Serious
+     - The divider's rows run on a short bench of the divider alone; the sweeps are recorded
+       make targets.
+     - open: the quadrature stage is not built yet (signoff/pending, quadrature-stage)
+   * - R24
+     - The divider has no state to start from in a noiseless transient.
+     - Serious
+     - The start bench begins with lo_en low and a stated 1 mV imbalance on the master latch.
+     - open: the quadrature stage is not built yet (signoff/pending, quadrature-stage)
+   * - R25
+     - The model's trim yield measured the model's own error, up to 0.72 % (about 17 MHz),
+       against a mismatch spread far smaller.
+     - Minor
+     - At each corner the nominal transistor die is trimmed too, and the model's band probes at
+       27 C and its curve at the corner are scaled by the ratio of the two frequencies before
+       the dies are spread and trimmed. Both counts are printed. Each die is drawn from the
+       mismatch samples' own covariance, so the two gate biases move together.
+     - @R25@
+   * - R26
+     - The trim and model benches failed with ``--schematic``, because they probed the
+       varactor gates by the extracted core's net names.
+     - Minor
+     - The four gate nets carry the same names in both views (xcore.gate_p, xcore.gate_n,
+       xcore.gate_low_p, xcore.gate_low_n): they are nets of the core subcircuit in the
+       schematic and labelled in the core's top cell in the layout.
+     - @R26@
+   * - R27
+     - The bank generator gave the multi-finger switches 1.7 times their drawn junction
+       areas, so a schematic run read more off capacitance than the layout.
+     - Minor
+     - scripts/bank_gen.py writes each device's areas and perimeters from its diffusion
+       strips as Magic draws them (ad 9.9, as 11.35 um^2 for a 60 um, 12-finger switch half).
+     - @R27@
+   * - R28
+     - The divider's input range stopped at 3.1 GHz while band code 0 reaches 3.112 GHz at
+       ff_hot, and the oscillator's 10.0 mA budget plus the divider's 2.5 mA exceeded 12 mA.
+     - Minor
+     - Input range 1.7 to 3.2 GHz, and supply_current judged with the divider enabled.
+     - open: the quadrature stage is not built yet (signoff/pending, quadrature-stage)

@@ -611,9 +611,9 @@ proc draw_varactor {} {
     set mim_lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w 30 l 30 nx 1 ny 2]
     set varactor_upper [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-        w 5 l 0.5 nf 6 m 8 viagr 100]
+        w 5 l 0.5 nf 6 m 9 viagr 100]
     set varactor_lower [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
-        w 5 l 0.5 nf 6 m 4 viagr 100]
+        w 5 l 0.5 nf 6 m 3 viagr 100]
     set resistor_upper [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
         l 133.33 nx 9 guard 0]
     set resistor_lower [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
@@ -639,9 +639,9 @@ proc draw_varactor {} {
     set mim_lower_y [expr {$mim_bottom + $mim_pitch}]
     set mim_upper_y [expr {$mim_lower_y + 2.5 * $mim_pitch + $mim_gap}]
     set groups [list \
-        [list $mim_upper $mim_upper_y $varactor_upper 116.6 8 \
+        [list $mim_upper $mim_upper_y $varactor_upper 113.51 9 \
             $resistor_upper 65.375 9 top 86.0 149.2 3.6 4.2] \
-        [list $mim_lower $mim_lower_y $varactor_lower 21.0 4 \
+        [list $mim_lower $mim_lower_y $varactor_lower 21.0 3 \
             $resistor_lower 72.845 18 bottom 7.1 53.4 4.7 5.3]]
 
     set cells {}

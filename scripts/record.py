@@ -14,7 +14,7 @@ BLOCK_CROSSINGS = ["ff_hot_1v62", "ss_cold_1v98", "ss_cold_rc_low", "ss_hot_rc_l
 CROSSINGS = [f"{process}_{supply}_{temperature}" for process in ("tt", "ss", "ff", "sf", "fs")
              for supply in ("1v62", "1v98") for temperature in ("cold", "hot")]
 RECORDS = {
-    "varactor-cv": ("varactor_cv", ["varactor_cv"], ["tt", "ss_cold", "ff_hot"], ("pair:", "bare:")),
+    "varactor-cv": ("varactor_cv", ["varactor_cv"], CORNERS, ("pair:", "bare:", "bias:")),
     "tune-sweep": ("tune_sweep", ["tune_sweep"], ["tt", "ss_cold", "ff_hot"], ("tune:",)),
     "startup-pair": ("startup_pair", ["startup", "startup_small"], ["tt", "ss_cold"], ()),
     "bias-step": ("bias_step", ["bias_step"], ["tt", "ss_cold", "ff_hot"], ()),
@@ -29,6 +29,7 @@ RECORDS = {
     "trim-supply": ("trim_supply", ["trim"], ["tt"], ()),
     "model-sweep": ("model_sweep", ["model_sweep"], CORNERS, ("sweep:",)),
     "trim-yield": ("trim_yield", ["trim_yield"], CORNERS, ("recentre:", "spread:", "die:")),
+    "schematic-views": ("schematic_views", ["trim", "model"], ["tt"], ()),
 }
 
 
@@ -36,7 +37,7 @@ RECORDS = {
 CONFIGS = {"block-crossings": "scripts/records.toml", "crossings": "scripts/records.toml",
            "trim-mismatch": "scripts/records.toml"}
 # Without --samples 0 the mismatch row of records.toml adds ten trim samples at each tt crossing.
-OPTIONS = {"crossings": ["--samples", "0"], "trim-mismatch": ["--samples", "10"],
+OPTIONS = {"crossings": ["--samples", "0"], "trim-mismatch": ["--samples", "10"], "schematic-views": ["--schematic"],
            "trim-temperature": ["--at", "temp=-40,0,27,85,125"], "trim-supply": ["--at", "vdd=1.62,1.8,1.98"]}
 JOBS = {"trim-mismatch": "4", "trim-temperature": "5", "trim-supply": "3"}
 # figures listed sample by sample, from each sample's own log

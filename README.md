@@ -12,6 +12,13 @@ OTA copies that voltage onto a poly resistor, so the DAC's unit current rises wi
 resistance (about 2.7e-3/K) and the swing stays inside 0.6 to 1.0 V over temperature with
 one trim.
 
+The varactor pfets have their sources and drains on vss and their wells on vtune, so they
+never invert and their capacitance falls steadily as vtune rises. Their gates are AC-coupled
+to the tank in two groups (48 and 24 units a side) biased about half a volt apart, which
+straightens the tuning curve over 0.3 to 1.5 V. Both biases come from 10 uA of iref in an n+
+diffusion string, so they do not follow vdd, and the diffusion's temperature coefficient
+follows the varactor's C-V.
+
 ```
  vdd ────────────────┬──────────────────────────────┐
                      │ centre tap                   │
