@@ -26,7 +26,8 @@ temperature, and of the plan for the fine tune and the quadrature stage.
      - Serious
      - Gates AC-coupled through 7.3 pF of MIM a side and biased through 1.2 MOhm of
        res_high_po. The bias is 0.8 vdd rather than the planned 1.1 V, because the C-V
-       curve moves with corner and at 1.1 V Kvco reached zero at vtune 1.5 V.
+       curve moves with corner and at 1.1 V Kvco reached zero at vtune 1.5 V. R20 and R21
+       later replaced this bias and the varactor's connection.
      - ``make varactor-cv`` (doc/runs/varactor_cv.txt), ``make tune-sweep``
        (doc/runs/tune_sweep.txt, extracted core: Kvco over 0.3 to 1.5 V is at least
        23.5, 22.7 and 26.5 MHz/V at tt, ss_cold and ff_hot; at ff_hot it turns negative
@@ -156,7 +157,8 @@ temperature, and of the plan for the fine tune and the quadrature stage.
        tuning curve is flat below mid-rail.
      - Serious
      - The tester holds vtune at 1.1 V (nittank.trim.TUNE_POINT_V, with its reason); the
-       trim bench prints reach_low_mhz and reach_high_mhz.
+       trim bench prints reach_low_mhz and reach_high_mhz. With the varactor of R20 the tune
+       point is 0.75 V.
      - trim bench (rows tune_reach_low and tune_reach_high), reach below and above
        2.4 GHz in MHz: tt 61.6 and 90.0, ss_cold 68.5 and 87.5, ss_hot 90.4 and 77.9,
        ff_cold 90.7 and 10.6, ff_hot 101.8 and 44.2, ff_hot_rc_high 89.0 and 76.7. The upper
@@ -190,18 +192,28 @@ temperature, and of the plan for the fine tune and the quadrature stage.
        1.98 V the trimmed die kept 8.5 MHz of reach at vtune 1.5 V.
      - Serious
      - Sources and drains of the varactor moved to vss with the wells on vtune, the gates
-       split into two groups of 48 and 24 units a side biased about half a volt apart, and
+       split into two groups of 54 and 18 units a side biased 0.37 V apart, and
        both biases taken from 10 uA of iref into an n+ diffusion string, which does not
        follow vdd. The tester's tune point moved to 0.75 V, the middle of the new curve.
-     - @R20@
+     - ``make trim-supply`` (doc/runs/trim_supply.txt, extracted core, tt, trimmed codes):
+       2.5, -0.3 and 6.7 MHz/V at vtune 0.5, 0.9 and 1.3 V. ``make crossings``
+       (doc/runs/crossings.txt, all 20 crossings of process, supply and temperature): at least
+       32.6 MHz of reach at 0.3 V (ff, 1.62 V, -40 C) and 56.8 MHz at 1.5 V (fs, 1.62 V,
+       125 C). Rows tune_reach_high_stretch (2.450 GHz at 1.3 V, ss_hot), fine_tune_reach_low
+       and fine_tune_reach_high at every corner
    * - R21
      - The varactor's inversion edge confined the gate bias near the supply, and a staggered
        group with its gate near 0.74 V would invert at vtune 1.5 V.
      - Serious
      - A pfet with source and drain at vss cannot invert while its gate stays above ground.
-       The biases sit at 1.01 V and 0.55 V at tt, and the upper one stays under
+       The biases sit at 1.01 V and 0.64 V at tt, and the upper one stays under
        vdd - 0.25 V at 1.62 V.
-     - @R21@
+     - ``make varactor-cv`` (doc/runs/varactor_cv.txt, all five corners): the bare 5/0.5 um
+       unit rises steadily from 3.6 to 3.8 fF at -1.4 V gate to well to 20.8 to 21.4 fF at
+       +1.2 V, with no inversion rise, and the pair falls steadily with vtune (Q at least
+       151 over 0.3 to 1.5 V). Row gate_bias_headroom (1.184 V at ss_hot) and the crossings
+       record (at most 1.292 V at ff, 1.62 V, 125 C). ``make tune-sweep``
+       (doc/runs/tune_sweep.txt): Kvco positive from 0 V to vdd at tt, ss_cold and ff_hot
    * - R22
      - The fine-tune budgets contradicted each other: the reach after the trim needed about
        158 MHz/V of Kvco where the draft allowed 90, and three varactor groups on
@@ -209,10 +221,13 @@ temperature, and of the plan for the fine tune and the quadrature stage.
      - Serious
      - Kvco of 140 to 250 MHz/V at every corner and crossing for at least 15 MHz of reach at
        each end, and the lower group's bias resistor twice the upper's (2.2 MOhm against
-       1.1 MOhm) for half the capacitance. The trim bench measures each group's share of
+       1.1 MOhm) for a third of the capacitance. The trim bench measures each group's share of
        Kvco by pushing and pulling its bias, and forms the FM noise in .noise from both
        groups' gates weighted by those shares, with every bias source's noise included.
-     - @R22@
+     - Rows fine_tune_kvco (176 MHz/V at ff_hot to 232 MHz/V at ff_hot_rc_high) and
+       varactor_fm_noise (-129.4 dBc/Hz at ff_hot_rc_high, the worst corner). ``make
+       crossings``: Kvco 154 MHz/V (fs, 1.98 V, 125 C) to 231 MHz/V (ff, 1.62 V, 125 C), FM noise
+       at most -129.1 dBc/Hz (ff, 1.62 V, 125 C)
    * - R23
      - The quadrature stage's rows on the whole circuit would double the CI time.
      - Serious
@@ -232,7 +247,10 @@ temperature, and of the plan for the fine tune and the quadrature stage.
        27 C and its curve at the corner are scaled by the ratio of the two frequencies before
        the dies are spread and trimmed. Both counts are printed. Each die is drawn from the
        mismatch samples' own covariance, so the two gate biases move together.
-     - @R25@
+     - ``make trim-yield`` (doc/runs/trim_yield.txt): 100 of 100 dies reach 2.4 GHz inside
+       vtune 0.3 to 1.5 V and inside 0.5 to 1.3 V at every corner, raw and re-centred; the
+       re-centring ratios run from 0.9939 to 0.9997, and the least re-centred reach is
+       42.8 MHz at 0.3 V (ss_cold) and 48.7 MHz at 1.5 V (ff_hot)
    * - R26
      - The trim and model benches failed with ``--schematic``, because they probed the
        varactor gates by the extracted core's net names.
@@ -240,14 +258,20 @@ temperature, and of the plan for the fine tune and the quadrature stage.
      - The four gate nets carry the same names in both views (xcore.gate_p, xcore.gate_n,
        xcore.gate_low_p, xcore.gate_low_n): they are nets of the core subcircuit in the
        schematic and labelled in the core's top cell in the layout.
-     - @R26@
+     - ``make schematic-views`` (doc/runs/schematic_views.txt): the trim and model benches
+       at tt on the schematic core
    * - R27
      - The bank generator gave the multi-finger switches 1.7 times their drawn junction
        areas, so a schematic run read more off capacitance than the layout.
      - Minor
      - scripts/bank_gen.py writes each device's areas and perimeters from its diffusion
        strips as Magic draws them (ad 9.9, as 11.35 um^2 for a 60 um, 12-finger switch half).
-     - @R27@
+     - A comparison of the bank bench on both views at tt, ss_cold and ff_hot, run once
+       outside the records: with the extraction's wiring capacitors taken out the schematic
+       is within 0.99 % at every code (10.9 % before the fix, at code 0). Against the full
+       extraction the schematic reads 0.28 to 0.45 pF less, the wiring on tp, tn and the
+       plates that the schematic does not hold, so the bank bench does not agree within 1 %
+       between the views as the review asked; that comparison is not a check of the project.
    * - R28
      - The divider's input range stopped at 3.1 GHz while band code 0 reaches 3.112 GHz at
        ff_hot, and the oscillator's 10.0 mA budget plus the divider's 2.5 mA exceeded 12 mA.

@@ -14,7 +14,7 @@ one trim.
 
 The varactor pfets have their sources and drains on vss and their wells on vtune, so they
 never invert and their capacitance falls steadily as vtune rises. Their gates are AC-coupled
-to the tank in two groups (48 and 24 units a side) biased about half a volt apart, which
+to the tank in two groups (54 and 18 units a side) biased 0.37 V apart, which
 straightens the tuning curve over 0.3 to 1.5 V. Both biases come from 10 uA of iref in an n+
 diffusion string, so they do not follow vdd, and the diffusion's temperature coefficient
 follows the varactor's C-V.
@@ -51,7 +51,7 @@ in blocks/nittank.spice.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in `make test`
-at commit 45d735e, SIGNOFF PASS on both; .ci/run on a clean clone of the commit that carries
+at commit 38b9c95, SIGNOFF PASS on both; .ci/run on a clean clone of the commit that carries
 this table, with an empty HOME, gave the same tables. The worst corner is named: the
 specification's five and ff_hot_rc_high (fast process, 1.98 V, 125 C, res and cap high), a
 crossing kept as a corner of every row since it once stopped the start-up bench. Each run leaves
@@ -66,49 +66,64 @@ because ngspice has no periodic noise analysis.
 |---|---|---|---|
 | tank_inductance | 1.95 to 2.05 nH | 2.000 nH (tt) | tank model |
 | tank_q | 9.5 to 10.5 | 10.04 (tt) | tank model |
-| function_typical_frequency | 2.1 to 2.7 GHz | 2.242 GHz (tt) | extracted core |
-| function_typical_swing | at least 0.3 V | 0.749 V (tt) | extracted core |
-| function_frequency | 2.1 to 2.7 GHz | 2.147 (ff_hot_rc_high) to 2.349 GHz | extracted core |
-| function_swing | at least 0.3 V | 0.655 V (ss_hot) | extracted core |
-| band_top | at least 2.7 GHz | 2.856 GHz (ss_cold) | extracted core |
-| band_bottom | at most 2.1 GHz | 2.009 GHz (ff_hot) | extracted core |
+| function_typical_frequency | 2.1 to 2.7 GHz | 2.291 GHz (tt) | extracted core |
+| function_typical_swing | at least 0.3 V | 0.777 V (tt) | extracted core |
+| function_frequency | 2.1 to 2.7 GHz | 2.151 (ss_hot) to 2.408 GHz | extracted core |
+| function_swing | at least 0.3 V | 0.654 V (ss_hot) | extracted core |
+| band_top | at least 2.7 GHz | 2.874 GHz (ss_hot) | extracted core |
+| band_bottom | at most 2.1 GHz | 2.068 GHz (ff_cold) | extracted core |
 | band_monotonic | at least 0 LSB | 0.980 LSB (ff_cold) | extracted core |
-| band_monotonic_mismatch, 10 samples | at least 0 LSB | 0.982 LSB (tt sample 4) | extracted core |
+| band_monotonic_mismatch, 10 samples | at least 0 LSB | 0.981 LSB (tt sample 2) | extracted core |
 | amplitude_monotonic | at least 0 LSB | 0.967 LSB (ss_hot) | schematic |
-| amplitude_monotonic_mismatch, 10 samples | at least 0 LSB | 0.856 LSB (tt sample 1) | schematic |
-| tune_reach_low | at most 2.4 GHz | 2.338 GHz (tt) | extracted core |
-| tune_reach_high | at least 2.4 GHz | 2.411 GHz (ff_cold) | extracted core |
-| swing | 0.6 to 1.0 V | 0.659 (ss_hot) to 0.858 V | extracted core |
-| supply_current | at most 12 mA | 7.15 mA (tt) | extracted core |
-| phase_noise | at most -105 dBc/Hz | -122.4 dBc/Hz (tt), estimate | extracted core |
-| startup_time | at most 200 ns | 14.6 ns (ss_cold) | extracted core |
-| startup_every_corner | at most 400 ns | 19.0 ns (ff_hot_rc_high) | extracted core |
+| amplitude_monotonic_mismatch, 10 samples | at least 0 LSB | 0.915 LSB (tt sample 8) | schematic |
+| tune_reach_low | at most 2.4 GHz | 2.342 GHz (ff_hot_rc_high) | extracted core |
+| tune_reach_high | at least 2.4 GHz | 2.464 GHz (ss_hot) | extracted core |
+| swing | 0.6 to 1.0 V | 0.657 (ss_hot) to 0.896 V | extracted core |
+| supply_current | at most 12 mA | 7.16 mA (tt) | extracted core |
+| phase_noise | at most -105 dBc/Hz | -122.0 dBc/Hz (tt), estimate | extracted core |
+| startup_time | at most 200 ns | 14.4 ns (ss_cold) | extracted core |
+| startup_every_corner | at most 400 ns | 17.8 ns (ff_hot_rc_high) | extracted core |
 | bias_stability | at least 45 deg | 62.6 deg (ss_cold) | schematic |
-| core_band_top (signoff/core.toml) | at least 2.7 GHz | 2.865 GHz (ss_cold) | extracted core |
-| phase_noise_stretch | at most -112 dBc/Hz | -119.1 dBc/Hz (ss_hot), estimate | extracted core (stretch, met) |
-| tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.344 GHz (tt) | extracted core (stretch, met) |
-| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.371 GHz (ff_cold) | extracted core (stretch, unmet) |
-| model_agreement | at most 2 % | 0.72 % (ss_hot) | model against extracted core |
+| core_band_top (signoff/core.toml) | at least 2.7 GHz | 2.883 GHz (ss_cold) | extracted core |
+| phase_noise_stretch | at most -112 dBc/Hz | -118.7 dBc/Hz (ff_hot_rc_high), estimate | extracted core (stretch, met) |
+| tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.369 GHz (ff_hot_rc_high) | extracted core (stretch, met) |
+| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.450 GHz (ss_hot) | extracted core (stretch, met) |
+| model_agreement | at most 2 % | 1.19 % (ss_hot) | model against extracted core |
 | logic_bench | 0 errors | 0 | RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | flow_routing | 0 violations | 0 | stock OpenROAD flow, sky130hd |
 | flow_slack_slow | at least 0 ns | 4.37 ns (ss_n40C_1v60, 5 % derate) | stock OpenROAD flow |
 | flow_slack_fast | at least 0 ns | 6.76 ns (ff_n40C_1v95, 5 % derate) | stock OpenROAD flow |
+| fine_tune_kvco (own) | 140 to 250 MHz/V | 176 (ff_hot) to 232 MHz/V (ff_hot_rc_high) | extracted core |
+| fine_tune_reach_low (own) | at least 15 MHz | 58.4 MHz (ff_hot_rc_high) | extracted core |
+| fine_tune_reach_high (own) | at least 15 MHz | 64.2 MHz (ss_hot) | extracted core |
+| varactor_fm_noise (own) | at most -128 dBc/Hz | -129.4 dBc/Hz (ff_hot_rc_high), estimate | extracted core |
+| gate_bias_headroom (own) | at most 1.37 V at 1.62 V | 1.184 V (ss_hot) | schematic bias, extracted core |
+
+The rows marked own are the project's budgets for the fine tune, beyond the specification's
+rows, in signoff/nittank.toml; they read figures that the trim bench prints. The budgets that
+need runs CI does not make are shown by recorded runs: supply pushing with the trimmed codes
+at tt from 1.62 to 1.98 V is 2.5, -0.3 and 6.7 MHz/V at vtune 0.5, 0.9 and 1.3 V against at most
+40 MHz/V (`make trim-supply`); at all 20 crossings of process, supply and temperature the trimmed
+die keeps at least 32.6 MHz of reach at 0.3 V and 56.8 MHz at 1.5 V, with Kvco from 154 to
+231 MHz/V, FM noise at most -129.1 dBc/Hz and the upper gate bias at most 1.292 V at 1.62 V
+(`make crossings`); and on the model 100 of 100 dies reach 2.4 GHz inside 0.3 to 1.5 V at
+every corner, raw and re-centred on the transistor die (`make trim-yield`).
 
 Steady-state benches start with en high in the operating point. From an enable step the
-swing settles within 1 % after 1.84 us at ss_hot and 1.60 us at ff_cold, and the frequency
+swing settles within 1 % after 1.84 us at ss_hot and 1.54 us at ff_cold, and the frequency
 within 1 % after 5 ns (`make settle`, doc/runs/settle.txt). The frequency then drifts by
-up to 0.14 % over several microseconds while the varactor gates recharge, which a PLL
+up to 0.15 % over about a microsecond while the varactor gates recharge, which a PLL
 tracks; signoff/pending lists it against the 0.05 % the benches' windows are held to.
 
 The core's DRC is clean in both of signoff's decks and its LVS matches. Its area is
-62,904 um^2 (core.area_um2 of the same run), 240 by 262 um. The three planted faults of the
+78,576 um^2 (core.area_um2 of the same run), 240 by 327 um. The three planted faults of the
 whole circuit (the band MSB drawn as four units, amplitude bit 2 as two DAC units, and two
 bank bits swapped in ctrl) and the core's dropped via are each caught. signoff/pending lists
-what is not met, and CI prints it: the stretch row tune_reach_high_stretch at ff_cold,
-because the varactor was made smaller to keep the band top on the extracted core; the
-model's trim yield at ff_cold (81 of 100 dies reach 2.4 GHz inside 0.3 to 1.5 V); and the
-frequency drift after enable described above.
+what is not met or not built, and CI prints it: the frequency drift after enable described
+above; the varactor's gate-to-well voltage at ff_cold with vtune at vdd (1.984 V against
+1.98 V in `make stress`); the quadrature stage, which is not built yet; and an artefact of the
+extraction that puts about 2 pF of invented junction between vss and vtune.
 
 doc/datasheet.md describes the macro to an integrator, with its characteristics over the
 corners, the trim procedure and plots made by `make datasheet`.
@@ -133,12 +148,13 @@ that faces the spiral (the top) through three blocks: the cross-coupled pair, th
 the varactor pair. The pair's 24 two-finger units form one common-centroid row
 (BAAB BAAB BAAB, ABBA ABBA ABBA) with shorted dummies at both ends. Each bank unit's two
 MIMs sit mirrored on either side of the axis with the switch halves between them, and each
-bit's units are placed about the array's centre. The varactor's coupling MIMs sit next to
-the buses with the pfet arrays and the gate-bias resistors outboard. The picture is made by
-scripts/layout_png.py from the built GDS (`make doc/core_layout.png`).
+bit's units are placed about the array's centre. The varactor's five coupling MIMs a side
+stand in one column next to the buses, three for the upper group above two for the lower, with
+each group's pfet array beside its own MIMs and the two gate-bias strings outboard. The
+picture is made by scripts/layout_png.py from the built GDS (`make doc/core_layout.png`).
 
 The extraction is capacitance only, so the buses' series resistance is shown by hand in
-doc/design_notes.md (0.24 Ohm differential at ss_hot, against a 0.3 Ohm budget).
+doc/design_notes.md (0.25 Ohm differential at ss_hot, against a 0.3 Ohm budget).
 
 ## Use
 
@@ -156,7 +172,8 @@ each transistor's fingers into one device for the whole-circuit benches
 write their results, failures too, under doc/runs: `make varactor-cv`, `make tune-sweep`,
 `make startup-pair`, `make bias-step`, `make stress`, `make settle`,
 `make block-crossings`, `make crossings`, `make trim-mismatch`, `make loaded-q`,
-`make trim-temperature`, `make trim-supply`, and on the model `make model-sweep` and
+`make trim-temperature`, `make trim-supply`, `make schematic-views` (the trim and model
+benches on the schematic core at tt), and on the model `make model-sweep` and
 `make trim-yield`. `make crossings` runs the trim bench at the 20 crossings of process,
 supply and temperature, with res and cap on the supply's side, and closes with each
 crossing's codes, reach and Kvco and the least reach at each end; `make block-crossings`

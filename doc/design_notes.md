@@ -175,6 +175,11 @@ From an enable step the swing settles within 1 % of its 3 us value after 1.84 us
 and 1.60 us at ff_cold, and the frequency within 1 % after 5 ns; these are the settling
 figures for the datasheet.
 
+With the two-group varactor (the notes below) the same record reads 0.151 % at ss_hot and
+0.138 % at ff_cold in the trim bench's window, the swing within 0.43 % and 0.37 %, and from an
+enable step the frequency within 0.05 % after 73 ns at ss_hot and 1.01 us at ff_cold. The
+item stays in signoff/pending; nothing has been changed to cure it yet.
+
 ## Trim over mismatch
 `make trim-mismatch` (doc/runs/trim_mismatch.txt) trims ten fixed-seed mismatch samples at tt
 on the extracted core. Every sample takes band code 6, since the bank and varactor spread
@@ -248,8 +253,10 @@ The transistors' nominal die at ff_cold reaches 2.411 GHz (tune_reach_high), 10.
 The cause is where the tuning curve sits at ff_cold. At 1.98 V vvar is 0.14 V higher, which
 moves the C-V curve up the vtune range as in the supply pushing above, and the cold moves it
 further: the steep part of band code 8 runs from about 1.1 to 1.8 V at ff_cold against 0.9 to
-1.5 V at tt (doc/runs/model_sweep.txt). The trim at 27 C and 1.8 V can't see this. It stays
-listed in signoff/pending as trim-yield-ff_cold.
+1.5 V at tt (doc/runs/model_sweep.txt). The trim at 27 C and 1.8 V can't see this. With the
+two-group varactor and its bias from iref (the notes below) `make trim-yield` keeps all 100
+dies inside 0.3 to 1.5 V and inside 0.5 to 1.3 V at every corner, raw and re-centred on the
+transistor die.
 
 ## Fine tune that followed the supply
 The review of the drawn core ran the trim bench at process against supply crossings and
@@ -268,9 +275,9 @@ side standing in for the extraction's wiring, tt, band code 7) gave 31 MHz/V at 
 and 78 MHz/V at the high end of 0.3 to 1.5 V, peaking at 208 MHz/V, so a shift of the curve
 with corner leaves one end short. With 90 units it rose to 280 MHz/V at the peak, past the
 250 MHz/V that the FM noise allows, with the ends still weak. Two groups whose steps sit
-about half a volt apart (48 units on vvar, 24 on vvar_low) give 190 to 230 MHz/V over most of
-the range. The lower group's bias resistor is twice the upper's, as its share of the gate
-capacitance is half.
+about half a volt apart (first 48 units on vvar and 24 on vvar_low, later 54 and 18, see
+below) give 190 to 230 MHz/V over most of the range. The lower group's bias resistor is twice
+the upper's, as it holds less of the gate capacitance.
 
 ## Bias string that read 14 % high
 The first poly string was sized from the kit's 319.8 Ohm/sq and 194.8 Ohm heads, and put
@@ -299,4 +306,29 @@ probes predicted. A scratch trim at ss, 27 C, 1.8 V took band code 5 and read 2.
 vtune 0.8 V, about 20 MHz further off than half a band step. The reach at both ends still
 holds (54 MHz at 0.3 V at ss_cold), so the tester flow is kept. Probing the band again at the
 trimmed amplitude code would remove most of it at two more tester measurements.
+
+## Kvco under its floor at the hot, fast-supply crossings
+The first `make crossings` on the extracted core, with 48 and 24 units and the lower tap at
+6/11 of the string, met the reach at every crossing (at least 99.7 MHz at 0.3 V and 47.0 MHz
+at 1.5 V) but gave 132.9 MHz/V of Kvco at fast-slow process, 1.98 V, 125 C and 139.6 MHz/V at
+ss, 1.98 V, 125 C, under the 140 MHz/V floor (the other 18 crossings 143 to 203 MHz/V). There
+res and cap are low, so both biases sit lowest, and the upper group's step slides below the
+middle of the range while the window 0.5 to 1.3 V catches its flat top. The bias cannot rise,
+as the same string at 1.62 V, 125 C and res high is already within 60 mV of its headroom. We
+moved six units from the lower group to the upper (54 and 18) and the lower tap to 7/11, which
+puts the lower group's step inside the window. Scratch trim runs on the extracted core then gave
+154, 159 and 166 MHz/V at fast-slow, slow and typical process at 1.98 V and 125 C. That run of
+the record was replaced by the one in doc/runs/crossings.txt.
+
+## Oxide of the lower varactor group at vtune = vdd
+`make stress` on the two-group varactor (doc/runs/stress.txt, extracted core) reads 1.984 V
+from gate to well on the lower group at ff_cold with the trimmed codes and vtune at vdd, 1.98 V:
+its gate bias is lowest there (0.55 V) and the gate swings about 0.45 V below it, while the well
+sits at 1.98 V. The record takes gate to well as the oxide voltage of a device whose source and
+drain are tied, which is right in accumulation. Here the gate is below the well, the surface is
+depleted, and part of the voltage drops across the depletion layer, so the oxide sees less than
+1.984 V. We did not run a device-level check of how much, so the figure stays in
+signoff/pending against the 1.98 V that the record holds the tank devices to. Raising vvar_low
+would cure it at the cost of the curve's low end; the other tank devices reach at most
+1.965 V (a bank switch, gate to drain).
 
