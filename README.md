@@ -183,6 +183,9 @@ sign-off configuration and which CI does not run. `make datasheet` draws the dat
 plots from the recorded runs and the last signoff run (it needs matplotlib, from
 requirements-doc.txt).
 
+CI (.ci/run) installs what it needs, builds from source and runs `make test`; on a clean clone
+with an empty HOME it took 569 s of wall time on 8 cores at commit a854ce4.
+
 Required tools: ngspice 45 with its d_cosim code model and Icarus Verilog (the logic
 bench), Icarus Verilog 13, OpenVAF, Yosys with read_slang, Magic with the SKY130 kit under
 $PDK_ROOT, OpenROAD-flow-scripts in $FLOW_HOME with its sky130hd platform, Python 3.11
