@@ -71,6 +71,11 @@ def flatten_top(deck_text, top_text):
     return deck_text[:instance.start()] + "\n".join(lines) + deck_text[instance.end():]
 
 
+def flattened(deck_text):
+    """The deck with the macro's top level, blocks/nittank.spice, flattened into it."""
+    return flatten_top(deck_text, (sim.ROOT / "blocks" / "nittank.spice").read_text())
+
+
 def _deck(header_text, netlist, parameters, control, shorted=True, weights=""):
     replacements = [(r"^\.param b0=.*$", f".param {parameters}")]
     if weights:
@@ -78,8 +83,7 @@ def _deck(header_text, netlist, parameters, control, shorted=True, weights=""):
     if not shorted:
         replacements.append((r"^(cshort|vshort|hsense) .*$", ""))
     text = sim.deck("noise.sp", header_text, netlist, replacements)
-    top = (sim.ROOT / "blocks" / "nittank.spice").read_text()
-    return flatten_top(text, top) + f"\n.control\n{control}\n.endc\n.end\n"
+    return flattened(text) + f"\n.control\n{control}\n.endc\n.end\n"
 
 
 def tank_deck(header_text, netlist, parameters, control):
@@ -99,10 +103,10 @@ def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, sens
 
     # active noise current into the shorted tank at f0, and the varactor gates' noise as FM at the offset
     outputs = ((f0_hz, "sense"), (OFFSET_HZ, "fm"))
+    weights = f"k_high={sensitivities['k_high']:.6g} k_low={sensitivities['k_low']:.6g}"
     densities = []
     for index, (frequency, node) in enumerate(outputs):
         control = f"noise v({node}) vtune lin 1 {frequency:.6g} {frequency:.6g}\nsetplot noise1\nprint onoise_spectrum"
-        weights = f"k_high={sensitivities['k_high']:.6g} k_low={sensitivities['k_low']:.6g}"
         log = sim.run(_deck(header_text, netlist, parameters + " enable=1", control, weights=weights), f"noise_{index}", folder)
         found = re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)
         if len(found) != 1:

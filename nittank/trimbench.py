@@ -51,7 +51,7 @@ def bias_shift(name, header_text, netlist, folder, band, amp, tune, node, curren
     """
     text = deck(header_text, netlist, band, amp, tune, [(r"^\.save .*$", f".save v(outp) v(outn) v(xdut.{node})"),
                                                          (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt v(outp)-v(outn) v({node})")])
-    text = phasenoise.flatten_top(text, (sim.ROOT / "blocks" / "nittank.spice").read_text()).replace("xdut.", "")
+    text = phasenoise.flattened(text).replace("xdut.", "")
     text = text.replace("\n.control", f"\nishift 0 {node} dc {current:g}\n.control", 1)
     sim.run(text, name, folder)
     time, values = post.transient(folder / f"{name}.txt", 3)
