@@ -1,12 +1,13 @@
 * Nittank phase-noise estimate: tank impedance with the pair off, noise at the balanced operating point
 .param vdd=1.8
 .param b0=0 b1=0 b2=0 b3=1 a0=0 a1=0 a2=1 tune=0.9 enable=1
-.param k_high=0 k_low=0
+.param k_high=0 k_low=0 k_tail=0
 .include ../blocks/nittank.spice
 
 * The trim command flattens xdut into this deck, so the tank nodes tp and tn and the
 * varactor gates (xcore.gate_p and the others, named alike in the schematic and the
-* extracted core) are nodes of the deck itself.
+* extracted core) are nodes of the deck itself. It also moves the mirror's output onto
+* tail_mirror behind vtailsense, so the tail current is a branch of the deck.
 
 vsupply supply 0 {vdd}
 rsupply supply vdd 0.1
@@ -44,3 +45,7 @@ efm1 fm_half1 0 xcore.gate_p 0 {k_high/2}
 efm2 fm_high fm_half1 xcore.gate_n 0 {k_high/2}
 efm3 fm_half2 fm_high xcore.gate_low_p 0 {k_low/2}
 efm4 fm fm_half2 xcore.gate_low_n 0 {k_low/2}
+
+* tail current as a voltage, and the swing path's frequency deviation, k_tail Hz per A
+htail tail_noise 0 vtailsense 1
+efm5 fm_total fm tail_noise 0 {k_tail}

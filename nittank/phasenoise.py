@@ -76,6 +76,17 @@ def flattened(deck_text):
     return flatten_top(deck_text, (sim.ROOT / "blocks" / "nittank.spice").read_text())
 
 
+def sense_tail(deck_text):
+    """A flattened deck with the tail mirror's output moved onto tail_mirror behind vtailsense, a 0 V source
+    from the core's tail port, so that the tail current is a branch that .noise and print can name."""
+    # the flattened instance, not the line inside .subckt nittank, which keeps vss by name
+    text, count = re.subn(r"(?m)^xtail tail (.* 0 tail)$", r"xtail tail_mirror \1", deck_text)
+    if count != 1:
+        raise NoiseError("no flattened instance xtail on node tail to sense")
+    return text.replace("\n.control", "\nvtailsense tail tail_mirror 0\n.control", 1) if "\n.control" in text \
+        else text + "\nvtailsense tail tail_mirror 0\n"
+
+
 def _deck(header_text, netlist, parameters, control, shorted=True, weights=""):
     replacements = [(r"^\.param b0=.*$", f".param {parameters}")]
     if weights:
@@ -83,7 +94,7 @@ def _deck(header_text, netlist, parameters, control, shorted=True, weights=""):
     if not shorted:
         replacements.append((r"^(cshort|vshort|hsense) .*$", ""))
     text = sim.deck("noise.sp", header_text, netlist, replacements)
-    return flattened(text) + f"\n.control\n{control}\n.endc\n.end\n"
+    return sense_tail(flattened(text)) + f"\n.control\n{control}\n.endc\n.end\n"
 
 
 def tank_deck(header_text, netlist, parameters, control):
@@ -91,8 +102,56 @@ def tank_deck(header_text, netlist, parameters, control):
     return _deck(header_text, netlist, parameters, control, shorted=False)
 
 
-def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, sensitivities):
-    """sensitivities: -df/dV of each gate group's bias in Hz/V, keys k_high and k_low."""
+def tail_current(header_text, netlist, folder, parameters, name="tail_op"):
+    """The tail current at the balanced operating point, in A."""
+    log = sim.run(_deck(header_text, netlist, parameters + " enable=1", "op\nprint i(vtailsense)"), name, folder)
+    found = re.findall(r"(?m)^i\(vtailsense\)\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise NoiseError(f"{name} printed no tail current")
+    current = float(found[0])
+    if not current > 0:
+        raise NoiseError(f"{name}: the tail current reads {current:g} A")
+    return current
+
+
+def contributions(path):
+    """Each device's noise density at the output, from a per-device summary ('print all' after .noise with
+    one point per summary): transistors as m.PATH, resistors as r.PATH with their generators summed in power."""
+    if not path.is_file():
+        raise NoiseError(f"{path}: the noise run wrote no summary")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"onoise[._](\S+) = (\S+)$", line.strip())
+        if not match or match[1] == "spectrum":
+            continue
+        name, value = match[1], float(match[2])
+        if name.startswith("m."):
+            if re.search(r"\.msky130_fd_pr__\w+$", name):
+                found[name] = found.get(name, 0.0) + value**2
+        elif name.startswith("r.") and not name.endswith("_thermal"):
+            if re.search(r"\.(rbody|rhead)$", name) or name.count(".") == 2:
+                device = re.sub(r"\.(rbody|rhead)$", "", name)
+                found[device] = found.get(device, 0.0) + value**2
+    if not found:
+        raise NoiseError(f"{path}: no device noise in the summary")
+    return {name: math.sqrt(power) for name, power in found.items()}
+
+
+def noise_density(header_text, netlist, folder, parameters, weights, output, frequency, name, summary=False):
+    """Output noise density of one node at one frequency at the balanced operating point."""
+    table = f"{name}_devices.txt"
+    control = (f"noise v({output}) vtune lin 1 {frequency:.6g} {frequency:.6g}{' 1' if summary else ''}\n"
+               f"setplot noise1\nprint onoise_spectrum" + (f"\nprint all > {table}" if summary else ""))
+    log = sim.run(_deck(header_text, netlist, parameters + " enable=1", control, weights=weights), name, folder)
+    found = re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)
+    if len(found) != 1:
+        raise NoiseError(f"{name} printed no onoise_spectrum")
+    return float(found[0])
+
+
+def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, sensitivities, summary=False):
+    """sensitivities: -df/dV of each gate group's bias in Hz/V (k_high, k_low) and -df/dI of the tail
+    current in Hz/A (k_tail), each at the operating point that parameters give."""
     temperature = float(re.search(r"(?m)^\.temp\s+(\S+)", header_text)[1])
 
     # tank with the pair off
@@ -101,32 +160,30 @@ def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, sens
     table = post.read_table(folder / "noise_tank.txt", 3)
     f_res, r_p, loaded_q = resonance(table[:, 0], table[:, 1] + 1j * table[:, 2])
 
-    # active noise current into the shorted tank at f0, and the varactor gates' noise as FM at the offset
-    outputs = ((f0_hz, "sense"), (OFFSET_HZ, "fm"))
-    weights = f"k_high={sensitivities['k_high']:.6g} k_low={sensitivities['k_low']:.6g}"
-    densities = []
-    for index, (frequency, node) in enumerate(outputs):
-        control = f"noise v({node}) vtune lin 1 {frequency:.6g} {frequency:.6g}\nsetplot noise1\nprint onoise_spectrum"
-        log = sim.run(_deck(header_text, netlist, parameters + " enable=1", control, weights=weights), f"noise_{index}", folder)
-        found = re.findall(r"(?m)^onoise_spectrum\s*=\s*(\S+)", log)
-        if len(found) != 1:
-            raise NoiseError(f"noise run {index} printed no onoise_spectrum")
-        densities.append(float(found[0]))
-    current_noise, frequency_noise = densities
+    # active noise current into the shorted tank at f0; the gates' noise as FM; the tail current's noise
+    # at the offset; and both FM paths in one output, so that any correlation between them counts
+    weights = " ".join(f"{key}={sensitivities[key]:.6g}" for key in ("k_high", "k_low", "k_tail"))
+    runs = {"noise_tank_current": ("sense", f0_hz), "noise_gate_fm": ("fm", OFFSET_HZ),
+            "noise_tail": ("tail_noise", OFFSET_HZ), "noise_fm": ("fm_total", OFFSET_HZ)}
+    density = {name: noise_density(header_text, netlist, folder, parameters, weights, output, frequency, name, summary)
+               for name, (output, frequency) in runs.items()}
 
-    noise_factor = current_noise**2 * r_p / (4 * BOLTZMANN * (temperature + 273.15))
+    noise_factor = density["noise_tank_current"]**2 * r_p / (4 * BOLTZMANN * (temperature + 273.15))
     signal = tank_swing_v**2 / (2 * r_p)
     leeson = leeson_dbc(noise_factor, temperature, signal, f0_hz, loaded_q)
-    fm = fm_dbc(1.0, frequency_noise)
+    fm = fm_dbc(1.0, density["noise_fm"])
     return {
         "pn_1mhz_dbc": add_dbc(leeson, fm),
         "pn_leeson_dbc": leeson,
         "pn_varactor_fm_dbc": fm,
+        "pn_gate_fm_dbc": fm_dbc(1.0, density["noise_gate_fm"]),
+        "pn_swing_fm_dbc": fm_dbc(sensitivities["k_tail"], density["noise_tail"]),
+        "tail_noise_na_rthz": density["noise_tail"] * 1e9,
         "noise_factor": noise_factor,
         "loaded_q": loaded_q,
         "rp_ohm": r_p,
         "f_tank_ghz": f_res / 1e9,
         "k_high_mhz_per_v": sensitivities["k_high"] / 1e6,
         "k_low_mhz_per_v": sensitivities["k_low"] / 1e6,
-        "fm_noise_hz_rthz": frequency_noise,
+        "fm_noise_hz_rthz": density["noise_fm"],
     }

@@ -8,6 +8,8 @@ TARGET_FREQUENCY_HZ = 2.4e9
 TARGET_SWING_V = 0.78
 BAND_PROBES = (4, 11)
 AMPLITUDE_PROBES = (1, 6)
+# amplitude code of the first band probes, before the die's own amplitude code is known
+PROBE_AMPLITUDE = 4
 
 # The tester holds vtune where the tuning curve's frequency span over 0.3 to 1.5 V is split in
 # half. With the varactor's two bias groups that is 0.72 to 0.79 V at the corners (2.283, 2.378
@@ -73,3 +75,24 @@ def amplitude_code(points, target_v=TARGET_SWING_V):
         return s_low + slope * (code - low)
 
     return _nearest(AMPLITUDE_CODES, fitted, target_v, "swing")
+
+
+def trim_codes(measure):
+    """The tester flow: band probes, amplitude probes at that band code, and the band probed again at the
+    die's amplitude code when it differs from the first probes' one.
+
+    measure takes a list of (band code, amplitude code) and returns, for each, a dict with the
+    frequency in Hz and the peak swing in V. The varactor's large-signal capacitance follows the
+    swing, so a die that trims to a low amplitude code runs below the frequency its first probes
+    gave; the second probes give the band code nearest 2.4 GHz at the codes the die holds.
+    """
+    def band_at(amplitude):
+        found = measure([(code, amplitude) for code in BAND_PROBES])
+        return band_code([(code, point["frequency"]) for code, point in zip(BAND_PROBES, found)])
+
+    band = band_at(PROBE_AMPLITUDE)
+    found = measure([(band, code) for code in AMPLITUDE_PROBES])
+    amplitude = amplitude_code([(code, point["swing"]) for code, point in zip(AMPLITUDE_PROBES, found)])
+    if amplitude != PROBE_AMPLITUDE:
+        band = band_at(amplitude)
+    return band, amplitude

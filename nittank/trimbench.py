@@ -6,13 +6,19 @@ import sys
 
 import numpy as np
 
-from . import phasenoise, post, sim, trim, waves
+from . import lock, phasenoise, post, sim, trim, waves
 
 TRIM_TEMPERATURE = 27
 TRIM_VDD = 1.8
 WINDOW = (20e-9, 30e-9)
 TUNE_POINTS = {"f_vt0v3_ghz": 0.3, "f_vt1v5_ghz": 1.5, "f_vt0v5_ghz": 0.5, "f_vt1v3_ghz": 1.3, "f_vt0v9_ghz": 0.9}
-WORKERS = 2
+WORKERS = 3
+# lock point: confirmed within 2 MHz of the target, local Kvco from runs 50 mV either side
+LOCK_TOLERANCE_HZ = 2e6
+LOCK_STEP_V = 0.05
+LOCK_ROUNDS = 3
+# bench current at the tail port for the swing path, as a share of the tail current (1 to 2 %)
+TAIL_PUSH = 0.015
 # varactor gate biases and the bench current pushed into each, about 0.1 V through its 2 MOhm filter
 BIASES = {"k_high": "vvar", "k_low": "vvar_low"}
 BIAS_SHIFT_A = 50e-9
@@ -44,37 +50,45 @@ def measure(name, header_text, netlist, folder, band, amp, tune):
     }
 
 
-def bias_shift(name, header_text, netlist, folder, band, amp, tune, node, current):
-    """Frequency and bias voltage with a bench current into one varactor bias.
+def pushed(name, header_text, netlist, folder, band, amp, tune, node, current):
+    """Frequency and the node's mean voltage with a bench current into one node of the flattened top level.
 
-    The top level is flattened into the deck, so the bias is a node that a source can reach.
+    The current source is in the operating point, so the run starts from the state it sets.
     """
     text = deck(header_text, netlist, band, amp, tune, [(r"^\.save .*$", f".save v(outp) v(outn) v(xdut.{node})"),
                                                          (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt v(outp)-v(outn) v({node})")])
     text = phasenoise.flattened(text).replace("xdut.", "")
-    text = text.replace("\n.control", f"\nishift 0 {node} dc {current:g}\n.control", 1)
+    text = text.replace("\n.control", f"\nipush 0 {node} dc {current:g}\n.control", 1)
     sim.run(text, name, folder)
     time, values = post.transient(folder / f"{name}.txt", 3)
-    output, bias = values.T
+    output, voltage = values.T
     frequency, _ = waves.live_frequency(time, output, *WINDOW)
     keep = (time >= WINDOW[0]) & (time <= WINDOW[1])
-    return frequency, float(np.mean(bias[keep]))
+    return frequency, float(np.mean(voltage[keep]))
 
 
-def bias_sensitivities(header_text, netlist, folder, band, amp, tune):
-    """Each gate group's share of Kvco, as -df/dV of its bias, from a push and a pull of the bias, and each bias."""
+def sensitivities(header_text, netlist, folder, band, amp, tune, tail_current):
+    """-df/dV of each gate group's bias from a push and a pull of it, and -df/dI of the tail current from a
+    bench current of both signs beside the mirror's output; and each bias's voltage.
+
+    The tail's pair of runs share the operating point's gate charge and the drift after the start, so their
+    difference is the frequency's sensitivity to the tail current at fixed gate charge.
+    """
+    # a current out of node tail adds to what the pair's sources carry
+    pushes = {(key, sign): (node, sign * BIAS_SHIFT_A) for key, node in BIASES.items() for sign in (1, -1)}
+    pushes.update({("k_tail", sign): ("tail", -sign * TAIL_PUSH * tail_current) for sign in (1, -1)})
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        runs = {(key, sign): pool.submit(bias_shift, f"shift_{key}_{'up' if sign > 0 else 'down'}", header_text, netlist,
-                                         folder, band, amp, tune, node, sign * BIAS_SHIFT_A)
-                for key, node in BIASES.items() for sign in (1, -1)}
+        runs = {case: pool.submit(pushed, f"push_{case[0]}_{'up' if case[1] > 0 else 'down'}", header_text, netlist,
+                                  folder, band, amp, tune, *push) for case, push in pushes.items()}
         runs = {case: future.result() for case, future in runs.items()}
     shares, biases = {}, {}
     for key, node in BIASES.items():
         (f_up, v_up), (f_down, v_down) = runs[(key, 1)], runs[(key, -1)]
         if not v_up - v_down > 1e-3:
             raise post.BenchError(f"the bench current moved {node} by only {(v_up - v_down) * 1e3:.3g} mV")
-        shares[key] = -(f_up - f_down) / (v_up - v_down)
+        shares[key] = -lock.central_slope(f_up, f_down, (v_up - v_down) / 2)
         biases[node] = (v_up + v_down) / 2
+    shares["k_tail"] = -lock.central_slope(runs[("k_tail", 1)][0], runs[("k_tail", -1)][0], TAIL_PUSH * tail_current)
     return shares, biases
 
 
@@ -85,43 +99,65 @@ def run_all(points, header_text, netlist, folder):
 
 
 def trim_die(header, netlist, folder, band_probes=None):
-    """Band and amplitude codes of this die from the tester's four measurements at 27 C and 1.8 V.
+    """Band and amplitude codes of this die from the tester's measurements at 27 C and 1.8 V.
 
-    band_probes, a dict, receives the two tester frequencies by band code.
+    band_probes, a dict, receives the first two tester frequencies (at trim.PROBE_AMPLITUDE) by band code.
     """
     at_trim = sim.header_at(header, TRIM_TEMPERATURE, TRIM_VDD)
+    runs = iter(range(1000))
 
-    # band code from two tester frequencies
-    probes = {f"trim_band{code}": (code, 4, trim.TUNE_POINT_V) for code in trim.BAND_PROBES}
-    found = run_all(probes, at_trim, netlist, folder)
-    frequencies = {code: found[f"trim_band{code}"]["frequency"] for code in trim.BAND_PROBES}
-    if band_probes is not None:
-        band_probes.update(frequencies)
-    band = trim.band_code(list(frequencies.items()))
+    def measure(codes):
+        round_ = next(runs)
+        points = {f"trim{round_}_band{band}_amp{amp}": (band, amp, trim.TUNE_POINT_V) for band, amp in codes}
+        found = run_all(points, at_trim, netlist, folder)
+        if band_probes is not None and round_ == 0:
+            band_probes.update({band: found[name]["frequency"] for name, (band, _, _) in points.items()})
+        return [found[name] for name in points]
 
-    # amplitude code from two tester swings at that band code
-    probes = {f"trim_amp{code}": (band, code, trim.TUNE_POINT_V) for code in trim.AMPLITUDE_PROBES}
-    found = run_all(probes, at_trim, netlist, folder)
-    return band, trim.amplitude_code([(code, found[f"trim_amp{code}"]["swing"]) for code in trim.AMPLITUDE_PROBES])
+    return trim.trim_codes(measure)
+
+
+def lock_runs(header_text, netlist, folder, band, amp, tune):
+    """The die at a trial lock point and 50 mV either side of it."""
+    points = {"lock": tune, "lock_up": tune + LOCK_STEP_V, "lock_down": tune - LOCK_STEP_V}
+    return run_all({name: (band, amp, value) for name, value in points.items()}, header_text, netlist, folder)
+
+
+def find_lock(header_text, netlist, folder, band, amp, curve):
+    """Lock point from the tune points, confirmed by a run within LOCK_TOLERANCE_HZ; its runs and local slope."""
+    tune = lock.lock_point(curve, trim.TARGET_FREQUENCY_HZ)
+    for _ in range(LOCK_ROUNDS):
+        found = lock_runs(header_text, netlist, folder, band, amp, tune)
+        slope = lock.central_slope(found["lock_up"]["frequency"], found["lock_down"]["frequency"], LOCK_STEP_V)
+        error = found["lock"]["frequency"] - trim.TARGET_FREQUENCY_HZ
+        if abs(error) <= LOCK_TOLERANCE_HZ:
+            return tune, found, slope
+        tune = lock.refined(tune, found["lock"]["frequency"], slope, trim.TARGET_FREQUENCY_HZ)
+    raise lock.LockError(f"the lock point was not confirmed within {LOCK_TOLERANCE_HZ / 1e6:g} MHz "
+                         f"in {LOCK_ROUNDS} rounds (last error {error / 1e6:.3g} MHz)")
 
 
 def main():
     header, netlist, folder = sim.environment_paths()
     try:
-        vdd = float(os.environ["SIGNOFF_VDD"])
         band, amp = trim_die(header, netlist, folder)
         at_corner = sim.header_at(header)
 
         # the die at the corner with its codes held
-        points = {name: (band, amp, tune) for name, tune in TUNE_POINTS.items()}
-        points["mid"] = (band, amp, vdd / 2)
-        found = run_all(points, at_corner, netlist, folder)
-        mid = found["mid"]
+        found = run_all({name: (band, amp, tune) for name, tune in TUNE_POINTS.items()}, at_corner, netlist, folder)
         kvco = (found["f_vt1v3_ghz"]["frequency"] - found["f_vt0v5_ghz"]["frequency"]) / 0.8
-        shares, biases = bias_sensitivities(at_corner, netlist, folder, band, amp, vdd / 2)
-        noise = phasenoise.estimate(at_corner, netlist, folder, parameters(band, amp, vdd / 2), mid["frequency"],
-                                    mid["tank_swing"], shares)
-    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError, KeyError) as error:
+
+        # where the die runs: the vtune that makes 2.4 GHz, and every noise figure taken there
+        curve = [(TUNE_POINTS[name], point["frequency"]) for name, point in found.items()]
+        tune, at_lock, kvco_lock = find_lock(at_corner, netlist, folder, band, amp, curve)
+        running = at_lock["lock"]
+        operating = f"{parameters(band, amp, tune)}"
+        tail = phasenoise.tail_current(at_corner, netlist, folder, operating)
+        shares, biases = sensitivities(at_corner, netlist, folder, band, amp, tune, tail)
+        noise = phasenoise.estimate(at_corner, netlist, folder, operating, running["frequency"], running["tank_swing"],
+                                    shares)
+    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError,
+            lock.LockError, KeyError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
@@ -129,14 +165,18 @@ def main():
     print(f"amp_code = {amp}")
     for name in TUNE_POINTS:
         print(f"{name} = {found[name]['frequency'] / 1e9:.6g}")
-    print(f"f_mid_ghz = {mid['frequency'] / 1e9:.6g}")
     # distance from each tune end to the target, positive where the end reaches past it
     print(f"reach_low_mhz = {(trim.TARGET_FREQUENCY_HZ - found['f_vt0v3_ghz']['frequency']) / 1e6:.6g}")
     print(f"reach_high_mhz = {(found['f_vt1v5_ghz']['frequency'] - trim.TARGET_FREQUENCY_HZ) / 1e6:.6g}")
-    print(f"swing_pk_v = {mid['swing']:.6g}")
-    print(f"tank_swing_pk_v = {mid['tank_swing']:.6g}")
-    print(f"idd_ma = {mid['supply_current'] * 1e3:.6g}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.6g}")
+    print(f"vtune_lock_v = {tune:.6g}")
+    print(f"f_lock_ghz = {running['frequency'] / 1e9:.7g}")
+    print(f"kvco_lock_mhz_per_v = {kvco_lock / 1e6:.6g}")
+    print(f"swing_pk_v = {running['swing']:.6g}")
+    print(f"tank_swing_pk_v = {running['tank_swing']:.6g}")
+    print(f"idd_ma = {running['supply_current'] * 1e3:.6g}")
+    print(f"tail_ma = {tail * 1e3:.6g}")
+    print(f"swing_fm_khz_per_ua = {-shares['k_tail'] * 1e-9:.6g}")
     for node, value in biases.items():
         print(f"{node}_v = {value:.6g}")
     for name, value in noise.items():

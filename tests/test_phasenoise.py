@@ -55,3 +55,43 @@ def test_flatten_maps_ports_and_keeps_inner_names():
     flat = phasenoise.flatten_top(deck, top)
     assert "x1 in 0 b cell supply cell2" in flat
     assert "r1 b 0 1k" in flat and "xdut" not in flat
+
+
+def test_sense_tail_moves_only_the_flattened_mirror_output():
+    deck = (".subckt nittank vdd vss\nxtail tail idac icas tail_en tail_enb vdd vss tail\n.ends nittank\n"
+            "xtail tail idac icas tail_en tail_enb vdd 0 tail\nxcore tp tn tail vtune 0 core\n")
+    sensed = phasenoise.sense_tail(deck)
+    assert "xtail tail_mirror idac icas tail_en tail_enb vdd 0 tail" in sensed
+    assert "xtail tail idac icas tail_en tail_enb vdd vss tail" in sensed
+    assert "vtailsense tail tail_mirror 0" in sensed
+    with pytest.raises(phasenoise.NoiseError):
+        phasenoise.sense_tail("xcore tp tn tail vtune 0 core\n")
+
+
+def test_contributions_sum_each_device_in_power(tmp_path):
+    summary = tmp_path / "devices.txt"
+    summary.write_text(
+        "frequency = 1.000000e+06\n"
+        "onoise_spectrum = 5.000000e-10\n"
+        "onoise.m.xtail.xout1.msky130_fd_pr__nfet_01v8 = 3.000000e-11\n"
+        "onoise.m.xtail.xout1.msky130_fd_pr__nfet_01v8.1overf = 2.900000e-11\n"
+        "onoise_r.xtail.xrf.x0.rbody = 3.000000e-11\n"
+        "onoise_r.xtail.xrf.x0.rbody_thermal = 3.000000e-11\n"
+        "onoise_r.xtail.xrf.x0.rhead = 4.000000e-11\n"
+        "onoise_r.xbias.r_m = 1.000000e-11\n"
+        "onoise_r.xbias.r_m_thermal = 1.000000e-11\n")
+    found = phasenoise.contributions(summary)
+    assert found == {
+        "m.xtail.xout1.msky130_fd_pr__nfet_01v8": pytest.approx(3e-11),
+        "r.xtail.xrf.x0": pytest.approx(5e-11),
+        "r.xbias.r_m": pytest.approx(1e-11),
+    }
+
+
+def test_contributions_refuse_an_empty_summary(tmp_path):
+    summary = tmp_path / "devices.txt"
+    summary.write_text("frequency = 1.000000e+06\nonoise_spectrum = 5.000000e-10\n")
+    with pytest.raises(phasenoise.NoiseError):
+        phasenoise.contributions(summary)
+    with pytest.raises(phasenoise.NoiseError):
+        phasenoise.contributions(tmp_path / "missing.txt")

@@ -85,3 +85,58 @@ def test_amplitude_code_rejects_flat_reversed_and_range():
         trim.amplitude_code([(6, 0.8), (6, 0.9)])
     with pytest.raises(trim.TrimError):
         trim.amplitude_code([(1, math.nan), (6, 0.9)])
+
+
+class Die:
+    """A die whose frequency falls as the swing grows with the amplitude code, and whose swing grows
+    with the amplitude code and falls a little with the band code."""
+
+    def __init__(self, c0=1.2e-12, pull=0.004, swing_slope=0.06):
+        self.c0, self.pull, self.swing_slope = c0, pull, swing_slope
+        self.asked = []
+
+    def frequency(self, band, amp):
+        return bank(band, c0=self.c0) * (1 - self.pull * (amp - 4))
+
+    def swing(self, band, amp):
+        return 0.5 + self.swing_slope * amp - 0.002 * band
+
+    def measure(self, codes):
+        self.asked.append(list(codes))
+        return [{"frequency": self.frequency(band, amp), "swing": self.swing(band, amp)} for band, amp in codes]
+
+
+def nearest_band(die, amp):
+    return min(range(16), key=lambda code: abs(die.frequency(code, amp) - 2.4e9))
+
+
+def test_trim_codes_probe_the_band_again_at_the_die_amplitude_code():
+    # at amplitude code 4 the nearest band is 8; the die trims to amplitude code 1, where the varactor
+    # holds less charge and the frequency runs 1.2 % higher, so the nearest band at the held codes is 9
+    die = Die(pull=0.004, swing_slope=0.2)
+    band, amp = trim.trim_codes(die.measure)
+    assert amp == 1
+    assert nearest_band(die, 4) == 8
+    assert band == nearest_band(die, amp) == 9
+    assert die.asked[0] == [(4, 4), (11, 4)]
+    assert die.asked[-1] == [(4, 1), (11, 1)]
+
+
+def test_trim_codes_probe_once_when_the_amplitude_code_is_the_probes():
+    die = Die(pull=0.004, swing_slope=0.07)
+    band, amp = trim.trim_codes(die.measure)
+    assert amp == trim.PROBE_AMPLITUDE
+    assert len(die.asked) == 2
+    assert band == nearest_band(die, amp)
+
+
+def test_trim_codes_pass_on_a_bad_measurement():
+    die = Die()
+
+    def broken(codes):
+        found = die.measure(codes)
+        found[0]["frequency"] = math.nan
+        return found
+
+    with pytest.raises(trim.TrimError):
+        trim.trim_codes(broken)
