@@ -37,7 +37,7 @@ xswitch_n0_0 plate_n0_0 sw0 plate_p0_0 vss sky130_fd_pr__nfet_01v8 w=60 l=0.15 n
 xpull_p0_0 plate_p0_0 sw0 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xpull_n0_0 plate_n0_0 sw0 floor vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * The hold switch opens when the bit is on, so the on plates draw no current from mid.
-* Each hold leg is about 190 kOhm, high enough to keep the off-state Q near 100.
+* Each hold leg is about 200 kOhm, high enough to keep the off-state Q near 100.
 xhold0_0 mid swb0 hold0_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrhold_p0_0 hold0_0 plate_p0_0 vss sky130_fd_pr__res_high_po_0p35 l=200
 xrhold_n0_0 hold0_0 plate_n0_0 vss sky130_fd_pr__res_high_po_0p35 l=200

@@ -82,7 +82,7 @@ for bit in range(4):
         line(mos(f"xpull_n{tag}", plate_n, f"sw{bit}", "floor", "vss", pull_width, 1))
         if first:
             line("* The hold switch opens when the bit is on, so the on plates draw no current from mid.")
-            line("* Each hold leg is about 190 kOhm, high enough to keep the off-state Q near 100.")
+            line("* Each hold leg is about 200 kOhm, high enough to keep the off-state Q near 100.")
         line(mos(f"xhold{tag}", "mid", f"swb{bit}", hold, "vss", hold_width, 1))
         line(f"xrhold_p{tag} {hold} {plate_p} vss sky130_fd_pr__res_high_po_0p35 l={hold_length}")
         line(f"xrhold_n{tag} {hold} {plate_n} vss sky130_fd_pr__res_high_po_0p35 l={hold_length}")

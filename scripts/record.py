@@ -15,9 +15,13 @@ CROSSINGS = [f"{process}_{supply}_{temperature}" for process in ("tt", "ss", "ff
              for supply in ("1v62", "1v98") for temperature in ("cold", "hot")]
 RECORDS = {
     "varactor-cv": ("varactor_cv", ["varactor_cv"], CORNERS, ("pair:", "bare:", "bias:")),
-    "tune-sweep": ("tune_sweep", ["tune_sweep"], ["tt", "ss_cold", "ff_hot"], ("tune:",)),
+    "tune-sweep": ("tune_sweep", ["tune_sweep"], CORNERS, ("tune:",)),
     "startup-pair": ("startup_pair", ["startup", "startup_small"], ["tt", "ss_cold"], ()),
     "bias-step": ("bias_step", ["bias_step"], ["tt", "ss_cold", "ff_hot"], ()),
+    "iref-start": ("iref_start", ["iref_start"], CORNERS, ()),
+    "vtune-load": ("vtune_load", ["vtune_load"], CORNERS, ()),
+    "vtune-load-schematic": ("vtune_load_schematic", ["vtune_load"], CORNERS, ()),
+    "noise-contributors": ("noise_contributors", ["noise_contributors"], ["tt", "ff_hot"], ("contributor:",)),
     "stress": ("stress", ["stress"], ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], ("stress:",)),
     "settle": ("settle", ["settle"], ["ss_hot", "ff_cold"], ()),
     "loaded-q": ("loaded_q", ["loaded_q"], ["tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot"], ("loaded_q:",)),
@@ -38,6 +42,7 @@ CONFIGS = {"block-crossings": "scripts/records.toml", "crossings": "scripts/reco
            "trim-mismatch": "scripts/records.toml"}
 # Without --samples 0 the mismatch row of records.toml adds ten trim samples at each tt crossing.
 OPTIONS = {"crossings": ["--samples", "0"], "trim-mismatch": ["--samples", "10"], "schematic-views": ["--schematic"],
+           "vtune-load-schematic": ["--schematic"],
            "trim-temperature": ["--at", "temp=-40,0,27,85,125"], "trim-supply": ["--at", "vdd=1.62,1.8,1.98"]}
 JOBS = {"trim-mismatch": "4", "trim-temperature": "5", "trim-supply": "3"}
 # figures listed sample by sample, from each sample's own log
