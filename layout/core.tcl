@@ -598,14 +598,16 @@ proc draw_bank {} {
 }
 
 proc draw_varactor {} {
-    set width 182.4
+    set width 228.88
     set height 166.8
     set half [expr {$width / 2}]
 
     # Device cells, one set for each bias group
-    # Nine bars of 133.33 um make the upper group's 1.2 mm and eighteen the lower group's
-    # 2.4 mm: the odd count brings the upper string from its gate at the top down to vvar.
-    # LVS merges series resistors; the extra heads add about 0.1 % and 0.4 %.
+    # Nineteen bars of 133.33 um make the upper group's 2.53 mm and thirty-six the lower
+    # group's 4.8 mm: the odd count brings the upper string from its gate at the top down to
+    # vvar. LVS merges series resistors; the extra heads add about 0.4 % and 0.6 %.
+    set upper_bars 19
+    set lower_bars 36
     set mim_upper [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
         w 30 l 30 nx 1 ny 3]
     set mim_lower [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
@@ -615,9 +617,9 @@ proc draw_varactor {} {
     set varactor_lower [magic::gencell_makecell sky130::sky130_fd_pr__pfet_01v8 \
         w 5 l 0.5 nf 6 m 3 viagr 100]
     set resistor_upper [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        l 133.33 nx 9 guard 0]
+        l 133.33 nx $upper_bars guard 0]
     set resistor_lower [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        l 133.33 nx 18 guard 0]
+        l 133.33 nx $lower_bars guard 0]
 
     # Placement, as distance from the axis on the tn side
     # The MIM column starts 0.7 um above the vvar_low bus, which keeps the capm at least
@@ -633,6 +635,8 @@ proc draw_varactor {} {
     # res_end runs from the strings' centre line to the centres of their heads.
     set res_y 75.0
     set res_end 67.665
+    set upper_first_bar 65.375
+    set lower_first_bar [expr {$upper_first_bar + $bar_pitch * $upper_bars}]
 
     # Groups: MIM cell and centre; pfet cell, centre and rows; resistor cell, first bar and
     # bar count; the gate's end of the string; the bottom-plate strap; the bias bus
@@ -640,9 +644,9 @@ proc draw_varactor {} {
     set mim_upper_y [expr {$mim_lower_y + 2.5 * $mim_pitch + $mim_gap}]
     set groups [list \
         [list $mim_upper $mim_upper_y $varactor_upper 113.51 9 \
-            $resistor_upper 65.375 9 top 86.0 149.2 3.6 4.2] \
+            $resistor_upper $upper_first_bar $upper_bars top 86.0 149.2 3.6 4.2] \
         [list $mim_lower $mim_lower_y $varactor_lower 21.0 3 \
-            $resistor_lower 72.845 18 bottom 7.1 53.4 4.7 5.3]]
+            $resistor_lower $lower_first_bar $lower_bars bottom 7.1 53.4 4.7 5.3]]
 
     set cells {}
     # Each shape is {layer d1 y1 d2 y2} on the tn side; the tp side mirrors it.
@@ -852,7 +856,14 @@ proc draw_core {} {
     set bank_y $varactor_height
     set pair_y [expr {$bank_y + $bank_height}]
     set top [expr {$pair_y + $pair_height}]
+
+    # The bank sets the core's width; the varactor's bias strings must stay inside it
     set edge 120.0
+    set varactor_width 228.88
+    if {$varactor_width / 2 > $edge} {
+        error "varactor block $varactor_width um wide is wider than the core"
+    }
+    set varactor_port [expr {0.5 - $varactor_width / 2}]
 
     set gates [draw_varactor]
     draw_bank
@@ -877,15 +888,14 @@ proc draw_core {} {
     paint_box metal2 -$edge [expr {$pair_y + 1.5}] -22.5 [expr {$pair_y + 5.5}]
 
     # Varactor tune and gate biases out to the left edge
-    paint_box metal2 -$edge 2.5 -90.7 3.1
-    paint_box metal3 -$edge 3.6 -90.7 4.2
-    paint_box metal3 -$edge 4.7 -90.7 5.3
+    paint_box metal2 -$edge 2.5 $varactor_port 3.1
+    paint_box metal3 -$edge 3.6 $varactor_port 4.2
+    paint_box metal3 -$edge 4.7 $varactor_port 5.3
 
     # Varactor ring to the bank's vss lane
     # The varactor's sources and drains sit on vss, and LVS refuses a device that reaches
     # its net only through the substrate, so the ring joins the lane on metal1.
     set vss_x 110.0
-    paint_box metal1 89.2 [expr {$bank_y - 2.0}] [expr {$vss_x + 0.3}] [expr {$bank_y - 1.5}]
     paint_box metal1 [expr {$vss_x - 0.3}] [expr {$bank_y - 2.0}] [expr {$vss_x + 0.3}] [expr {$bank_y + 7.2}]
     paint_box via1 [expr {$vss_x - 0.13}] [expr {$bank_y + 6.87}] [expr {$vss_x + 0.13}] [expr {$bank_y + 7.13}]
 
