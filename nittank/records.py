@@ -68,7 +68,9 @@ def oxide_peak(waves_by_node, drain, gate, source, body):
 
     With the channel formed the oxide sees the gate against source and drain, never the body. A
     varactor (source and drain tied) never forms a channel: its oxide sees the gate against the
-    well over the channel and against source and drain over their overlap.
+    well over the channel and against source and drain over their overlap. Gate to well is the
+    oxide voltage in accumulation and a bound in depletion, where part of it drops in the
+    silicon; oxide_from_charge gives the channel's oxide in either.
     """
     vgs = float(np.max(np.abs(waves_by_node[gate] - waves_by_node[source])))
     vgd = float(np.max(np.abs(waves_by_node[gate] - waves_by_node[drain])))
@@ -78,25 +80,94 @@ def oxide_peak(waves_by_node, drain, gate, source, body):
     return (vgs, "vgs") if vgs >= vgd else (vgd, "vgd")
 
 
+# toxe, epsrox and BSIM4 type of the kit's thin-oxide models, the same in every bin of
+# libs.tech/combined/continuous/models_fet.spice; the ff corner does not thin toxe there
+GATE_OXIDES = {
+    "sky130_fd_pr__nfet_01v8": (4.148e-9, 3.9, 1),
+    "sky130_fd_pr__pfet_01v8": (4.23e-9, 3.9, -1),
+}
+VACUUM_PERMITTIVITY = 8.85418e-12  # BSIM4's EPS0
+
+
+def gate_oxide(model):
+    try:
+        return GATE_OXIDES[model.lower()]
+    except KeyError:
+        raise post.BenchError(f"no gate oxide listed for {model}: add its toxe, epsrox and type") from None
+
+
+def oxide_from_charge(charge, width, length, multiplier, thickness, permittivity):
+    """Voltage across the oxide over the channel: gate charge over (epsrox eps0 / toxe) W L m.
+
+    Positive when the gate is positive against the silicon below it.
+    """
+    values = np.asarray(charge, float)
+    sizes = np.asarray([width, length, multiplier, thickness, permittivity], float)
+    if values.size == 0 or not np.all(np.isfinite(values)):
+        raise post.BenchError("oxide from charge: the gate charge is missing or not finite")
+    if not np.all(np.isfinite(sizes) & (sizes > 0)):
+        raise post.BenchError(f"oxide from charge: W, L, m, toxe and epsrox must be positive, not {sizes.tolist()}")
+    return values * thickness / (VACUUM_PERMITTIVITY * permittivity * width * length * multiplier)
+
+
+def charge_vectors(instance, model):
+    """ngspice's names for the gate charge, W, L and m of a kit device, whose subcircuit holds one M card, m<model>.
+
+    BSIM4's qg is the intrinsic charge times m, in the sign of an nfet: ngspice adds the overlap
+    charges to the gate only inside the load, so qg spans the channel alone.
+    """
+    device = f"@m.{instance}.m{model}".lower()
+    return [f"{device}[{key}]" for key in ("qg", "w", "l", "m")]
+
+
 def stress_run(name, header_text, netlist, folder, found, band, amp, tune):
-    """Largest oxide voltage among the judged devices and among the rail-only ones, for one run."""
+    """Largest oxide voltage among the judged devices and among the rail-only ones, for one run.
+
+    Also the judged devices' largest with each varactor's channel oxide from its gate charge, and
+    each varactor's gate-to-well peak beside that oxide. A varactor has source and drain tied and
+    its well on another node.
+    """
     nodes = sorted({node for _, _, connections in found for node in connections if node != "0"})
+    # A capacitor with its body on source and drain keeps gate to body, the voltage on its channel or
+    # accumulation layer; its charge would add the work-function part, 0.37 V on an nfet at 0 V.
+    varactors = [device for device in found if device[2][0] == device[2][2] != device[2][3]]
+    saved = [f"v({node})" for node in nodes]
+    saved += [vector for instance, model, _ in varactors for vector in charge_vectors(instance, model)]
     text = trimbench.deck(header_text, netlist, band, amp, tune, [
-        (r"^\.save .*$", ".save " + " ".join(f"v({node})" for node in nodes)),
-        (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt " + " ".join(f"v({node})" for node in nodes)),
+        (r"^\.save .*$", ".save " + " ".join(saved)),
+        (r"^wrdata trim\.txt.*$", f"wrdata {name}.txt " + " ".join(saved)),
     ])
     sim.run(text, name, folder)
-    data = post.read_table(folder / f"{name}.txt", len(nodes) + 1)
+    data = post.read_table(folder / f"{name}.txt", len(saved) + 1)
     keep = data[:, 0] >= trimbench.WINDOW[0]
     wave = {node: data[keep, index + 1] for index, node in enumerate(nodes)}
     wave["0"] = np.zeros(keep.sum())
-    worst = {"judged": (0.0, "", ""), "rails": (0.0, "", "")}
+
+    # varactor channels by charge
+    by_charge = {}
+    for index, (instance, model, (_, gate, _, body)) in enumerate(varactors):
+        column = len(nodes) + 1 + 4 * index
+        charge = data[keep, column]
+        width, length, multiplier = data[keep, column + 1:column + 4][0]
+        thickness, permittivity, polarity = gate_oxide(model)
+        # The drawn area: the model's charge spans L - 2 dlc, 6 nm longer on the 5/0.5 unit, so this reads 1 % high.
+        oxide = oxide_from_charge(polarity * charge, width, length, multiplier, thickness, permittivity)
+        by_charge[instance] = (float(np.max(np.abs(oxide))), float(np.max(np.abs(wave[gate] - wave[body]))))
+
+    worst = {"judged": (0.0, "", ""), "rails": (0.0, "", ""), "judged_by_charge": (0.0, "", "")}
     for instance, model, connections in found:
         peak, kind = oxide_peak(wave, *connections)
         group = "judged" if instance.startswith(JUDGED) else "rails"
         if peak > worst[group][0]:
             worst[group] = (peak, instance, kind)
-    return worst
+        if group != "judged":
+            continue
+        if instance in by_charge:
+            overlap = float(np.max(np.abs(wave[connections[1]] - wave[connections[2]])))
+            peak, kind = max((by_charge[instance][0], "charge"), (overlap, "vgs"))
+        if peak > worst["judged_by_charge"][0]:
+            worst["judged_by_charge"] = (peak, instance, kind)
+    return worst, by_charge
 
 
 def stress(header, netlist, folder, vdd):
@@ -114,16 +185,30 @@ def stress(header, netlist, folder, vdd):
     at_corner = sim.header_at(header)
     cases = {f"trimmed_vt{tune:.2f}": (band, amp, tune) for tune in (0.3, vdd / 2, vdd)}
     cases.update({f"amp7_band{code}_vt{tune:.2f}": (code, 7, tune) for code in (band, 0) for tune in (0.3, vdd)})
-    peaks = {}
+    peaks, channels = {}, {}
     for case, (case_band, case_amp, tune) in cases.items():
-        worst = stress_run(f"stress_{case}".replace(".", "v"), at_corner, netlist, folder, found, case_band, case_amp, tune)
+        worst, by_charge = stress_run(f"stress_{case}".replace(".", "v"), at_corner, netlist, folder, found,
+                                      case_band, case_amp, tune)
         for group, (peak, instance, kind) in worst.items():
             print(f"stress: case={case} band={case_band} amp={case_amp} vtune_v={tune:.2f} {group} "
                   f"peak_v={peak:.4f} {kind} at {instance}")
+        for instance, (oxide, gate_to_well) in by_charge.items():
+            print(f"stress: case={case} varactor at {instance} gate_to_well_v={gate_to_well:.4f} "
+                  f"oxide_by_charge_v={oxide:.4f}")
         peaks[case] = worst
-    print(f"oxide_trimmed_v = {max(peaks[case]['judged'][0] for case in cases if case.startswith('trimmed')):.6g}")
-    print(f"oxide_amp7_v = {max(peaks[case]['judged'][0] for case in cases if case.startswith('amp7')):.6g}")
+        channels[case] = max(oxide for oxide, _ in by_charge.values()) if by_charge else 0.0
+    trimmed = [case for case in cases if case.startswith("trimmed")]
+    amp7 = [case for case in cases if case.startswith("amp7")]
+    print(f"oxide_trimmed_v = {max(peaks[case]['judged'][0] for case in trimmed):.6g}")
+    print(f"oxide_amp7_v = {max(peaks[case]['judged'][0] for case in amp7):.6g}")
     print(f"oxide_rails_v = {max(worst['rails'][0] for worst in peaks.values()):.6g}")
+    print("# oxide_trimmed_v and oxide_amp7_v take a varactor's oxide as gate to well. Below, the varactor figure is "
+          "its channel's oxide from the gate charge, and the charge figures take each varactor as the larger of that "
+          "and gate to source, its overlap")
+    print(f"oxide_varactor_charge_v = {max(channels[case] for case in trimmed):.6g}")
+    print(f"oxide_varactor_charge_amp7_v = {max(channels[case] for case in amp7):.6g}")
+    print(f"oxide_trimmed_charge_v = {max(peaks[case]['judged_by_charge'][0] for case in trimmed):.6g}")
+    print(f"oxide_amp7_charge_v = {max(peaks[case]['judged_by_charge'][0] for case in amp7):.6g}")
 
 
 SETTLE_STOP = 3e-6

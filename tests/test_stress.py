@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from nittank import records
+from nittank import post, records
 
 
 def nodes(**levels):
@@ -37,3 +37,53 @@ def test_varactor_on_vss_takes_the_larger_of_well_and_overlap():
 def test_missing_node_fails():
     with pytest.raises(KeyError):
         records.oxide_peak(nodes(g=[1.0]), "d", "g", "s", "b")
+
+
+def charge_for(volts, width, length, multiplier, thickness, permittivity=3.9):
+    return volts * records.VACUUM_PERMITTIVITY * permittivity / thickness * width * length * multiplier
+
+
+def test_oxide_from_charge_known_answer():
+    # a lower-group varactor: 18 units of 5/0.5 um on the pfet's 4.23 nm
+    charge = charge_for(1.5, 5e-6, 0.5e-6, 18, 4.23e-9)
+    assert charge == pytest.approx(5.511e-13, rel=1e-3)
+    oxide = records.oxide_from_charge(charge, 5e-6, 0.5e-6, 18, 4.23e-9, 3.9)
+    assert float(oxide) == pytest.approx(1.5, rel=1e-12)
+
+
+def test_oxide_from_charge_keeps_the_sign():
+    charge = charge_for(1.5, 20e-6, 20e-6, 1, 4.148e-9)
+    oxide = records.oxide_from_charge([charge, -charge, 0.0], 20e-6, 20e-6, 1, 4.148e-9, 3.9)
+    assert oxide == pytest.approx([1.5, -1.5, 0.0])
+
+
+def test_pfet_charge_is_reported_with_the_sign_of_an_nfet():
+    # ngspice gives a depleted pfet varactor (gate below its well) a positive qg
+    thickness, permittivity, polarity = records.gate_oxide("sky130_fd_pr__pfet_01v8")
+    charge = charge_for(0.47, 5e-6, 0.5e-6, 1, thickness, permittivity)
+    oxide = records.oxide_from_charge(polarity * charge, 5e-6, 0.5e-6, 1, thickness, permittivity)
+    assert float(oxide) == pytest.approx(-0.47)
+
+
+@pytest.mark.parametrize("charge", [None, [], [1e-14, np.nan], [np.inf]])
+def test_missing_or_non_finite_charge_fails(charge):
+    with pytest.raises(post.BenchError):
+        records.oxide_from_charge(charge, 5e-6, 0.5e-6, 18, 4.23e-9, 3.9)
+
+
+@pytest.mark.parametrize("sizes", [(0.0, 0.5e-6, 18, 4.23e-9, 3.9), (5e-6, np.nan, 18, 4.23e-9, 3.9),
+                                   (5e-6, 0.5e-6, 18, None, 3.9), (5e-6, 0.5e-6, -1, 4.23e-9, 3.9)])
+def test_missing_or_bad_size_fails(sizes):
+    with pytest.raises(post.BenchError):
+        records.oxide_from_charge(1e-14, *sizes)
+
+
+def test_unlisted_model_fails():
+    with pytest.raises(post.BenchError):
+        records.gate_oxide("sky130_fd_pr__pfet_01v8_hvt")
+
+
+def test_charge_vectors_name_the_kit_device_inside_its_subcircuit():
+    names = records.charge_vectors("xdut.xcore.X21", "sky130_fd_pr__pfet_01v8")
+    assert names[0] == "@m.xdut.xcore.x21.msky130_fd_pr__pfet_01v8[qg]"
+    assert [name[-3:] for name in names[1:]] == ["[w]", "[l]", "[m]"]
