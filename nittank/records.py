@@ -13,14 +13,18 @@ from . import phasenoise, post, sim, trim, trimbench, waves
 MOS = re.compile(r"sky130_fd_pr__[np]fet_01v8\w*$")
 
 
-def tune_sweep(header_text, netlist, folder, vdd, band=7, amp=4):
+def tune_sweep(header, netlist, folder, vdd):
+    """The trimmed die from vtune 0 to vdd in 0.1 V steps: each step's Kvco, and the local Kvco that a loop
+    sees over 0.5 to 1.3 V with its ratio of largest to smallest."""
+    band, amp = trimbench.trim_die(header, netlist, folder)
+    header_text = sim.header_at(header)
     tunes = [round(index * 0.1, 3) for index in range(int(vdd / 0.1 + 1e-9) + 1)]
     if tunes[-1] < vdd - 1e-9:
         tunes.append(vdd)
     points = {f"tune{index:02d}": (band, amp, tune) for index, tune in enumerate(tunes)}
     found = trimbench.run_all(points, header_text, netlist, folder)
     previous = None
-    inside = []  # slopes of the steps that lie within 0.3 to 1.5 V
+    inside, loop = [], []  # slopes of the steps within 0.3 to 1.5 V and within 0.5 to 1.3 V
     for name, (_, _, tune) in points.items():
         frequency = found[name]["frequency"]
         text = ""
@@ -29,10 +33,19 @@ def tune_sweep(header_text, netlist, folder, vdd, band=7, amp=4):
             text = f" kvco_mhz_per_v={slope / 1e6:.4g}"
             if previous[0] >= 0.3 - 1e-9 and tune <= 1.5 + 1e-9:
                 inside.append(slope)
+            if previous[0] >= 0.5 - 1e-9 and tune <= 1.3 + 1e-9:
+                loop.append(slope)
         print(f"tune: vtune_v={tune:.2f} f_ghz={frequency / 1e9:.5f} swing_pk_v={found[name]['swing']:.4f}{text}")
         previous = (tune, frequency)
+    if not loop or min(loop) <= 0:
+        raise post.BenchError("the local Kvco over 0.5 to 1.3 V is not positive at every step")
+    print(f"band_code = {band}")
+    print(f"amp_code = {amp}")
     print(f"kvco_min_mhz_per_v = {min(inside) / 1e6:.6g}")
     print(f"kvco_max_mhz_per_v = {max(inside) / 1e6:.6g}")
+    print(f"kvco_loop_min_mhz_per_v = {min(loop) / 1e6:.6g}")
+    print(f"kvco_loop_max_mhz_per_v = {max(loop) / 1e6:.6g}")
+    print(f"kvco_loop_ratio = {max(loop) / min(loop):.4g}")
 
 
 def subcircuits(text):
@@ -289,7 +302,7 @@ def main(argv=None):
     vdd = float(os.environ["SIGNOFF_VDD"])
     try:
         if options.record == "tune-sweep":
-            tune_sweep(sim.header_at(header), netlist, folder, vdd)
+            tune_sweep(header, netlist, folder, vdd)
         elif options.record == "stress":
             stress(header, netlist, folder, vdd)
         elif options.record == "settle":
