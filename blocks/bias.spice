@@ -57,18 +57,54 @@ xr_p0 vx vss vss sky130_fd_pr__res_high_po w=2 l=22
 * C-V moves with temperature (about +1.2 mV/K), where poly (+0.6e-3/K) would follow it halfway.
 * The top tap stays under 1.37 V (vdd - 0.25 V at 1.62 V) at every corner: 1.31 V at fast
 * process, 125 C, res high, where the diffusion reads highest.
+* The lower tap sits 25 of 44 segments up. At 7/11 both groups' steps overlap near vtune 0.65 V
+* at fast process and the local Kvco there reached 253 MHz/V; at 6/11 the hot, fast-supply
+* crossings lost their mean Kvco over 0.5 to 1.3 V (139 MHz/V).
 xmp_var string vpm vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=2 nf=4 ad=9.28 as=9.28 pd=66.32 ps=66.32
-xr_s1 string s1 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s2 s1 s2 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s3 s2 s3 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s4 s3 low vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s5 low s5 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s6 s5 s6 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s7 s6 s7 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s8 s7 s8 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s9 s8 s9 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s10 s9 s10 vss sky130_fd_pr__res_generic_nd w=1 l=79
-xr_s11 s10 vss vss sky130_fd_pr__res_generic_nd w=1 l=79
+xr_s1 string s1 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s2 s1 s2 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s3 s2 s3 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s4 s3 s4 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s5 s4 s5 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s6 s5 s6 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s7 s6 s7 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s8 s7 s8 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s9 s8 s9 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s10 s9 s10 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s11 s10 s11 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s12 s11 s12 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s13 s12 s13 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s14 s13 s14 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s15 s14 s15 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s16 s15 s16 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s17 s16 s17 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s18 s17 s18 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s19 s18 low vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s20 low s20 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s21 s20 s21 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s22 s21 s22 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s23 s22 s23 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s24 s23 s24 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s25 s24 s25 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s26 s25 s26 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s27 s26 s27 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s28 s27 s28 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s29 s28 s29 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s30 s29 s30 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s31 s30 s31 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s32 s31 s32 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s33 s32 s33 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s34 s33 s34 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s35 s34 s35 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s36 s35 s36 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s37 s36 s37 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s38 s37 s38 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s39 s38 s39 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s40 s39 s40 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s41 s40 s41 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s42 s41 s42 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s43 s42 s43 vss sky130_fd_pr__res_generic_nd w=1 l=19.75
+xr_s44 s43 vss vss sky130_fd_pr__res_generic_nd w=1 l=19.75
 xc_string string vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * tap filters, 2 MOhm into 3.6 pF each
