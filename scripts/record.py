@@ -52,8 +52,11 @@ WORKERS = 4
 # budgets that the summaries of the trim bench's records are read against
 REACH_MIN_MHZ = 15
 KVCO_MHZ_PER_V = (140, 250)
+KVCO_LOCK_MAX_MHZ_PER_V = 250
+FM_MAX_DBC = -128
 PUSHING_MAX_MHZ_PER_V = 40
-CROSSING_FIGURES = ("band_code", "amp_code", "reach_low_mhz", "reach_high_mhz", "kvco_mhz_per_v")
+CROSSING_FIGURES = ("band_code", "amp_code", "reach_low_mhz", "reach_high_mhz", "kvco_mhz_per_v", "vtune_lock_v",
+                    "kvco_lock_mhz_per_v", "pn_varactor_fm_dbc")
 SUPPLY_ENDS = ((1.62, "tt vdd=1.62"), (1.98, "tt vdd=1.98"))
 PUSHING_TUNES = {0.5: "f_vt0v5_ghz", 0.9: "f_vt0v9_ghz", 1.3: "f_vt1v3_ghz"}
 
@@ -177,6 +180,11 @@ def crossings_summary(runs, crossings=CROSSINGS):
     verdict = "met" if KVCO_MHZ_PER_V[0] <= low and high <= KVCO_MHZ_PER_V[1] else "missed"
     lines.append(f"kvco_mhz_per_v: {low:g} at {lowest} to {high:g} at {highest}, "
                  f"{verdict} ({KVCO_MHZ_PER_V[0]} to {KVCO_MHZ_PER_V[1]} MHz/V)")
+    for name, limit, unit in (("kvco_lock_mhz_per_v", KVCO_LOCK_MAX_MHZ_PER_V, "MHz/V"), ("pn_varactor_fm_dbc", FM_MAX_DBC, "dBc/Hz")):
+        worst = max(found, key=lambda crossing: found[crossing][name])
+        over = [crossing for crossing in found if found[crossing][name] > limit]
+        verdict = "met" if not over else f"missed at {', '.join(over)}"
+        lines.append(f"largest {name}: {found[worst][name]:g} at {worst}, {verdict} (at most {limit:g} {unit})")
     return lines, bool(missing)
 
 

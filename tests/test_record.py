@@ -23,8 +23,9 @@ def supply_runs(low, high, codes=(6, 6)):
     return record.printed_figures("\n".join(lines), "trim")
 
 
-def crossing(band=6, amp=3, low=40.0, high=50.0, kvco=180.0):
-    return dict(band_code=band, amp_code=amp, reach_low_mhz=low, reach_high_mhz=high, kvco_mhz_per_v=kvco)
+def crossing(band=6, amp=3, low=40.0, high=50.0, kvco=180.0, lock=0.8, kvco_lock=220.0, fm=-131.0):
+    return dict(band_code=band, amp_code=amp, reach_low_mhz=low, reach_high_mhz=high, kvco_mhz_per_v=kvco,
+                vtune_lock_v=lock, kvco_lock_mhz_per_v=kvco_lock, pn_varactor_fm_dbc=fm)
 
 
 def crossing_runs(**crossings):
@@ -87,12 +88,27 @@ def test_crossings_summary_picks_the_least_reach_and_kvco_range_in_either_order(
         assert f"kvco_mhz_per_v: 139 at {names[1]} to 260 at {names[0]}, missed (140 to 250 MHz/V)" in lines
 
 
+def test_crossings_summary_names_every_crossing_over_the_lock_point_budgets_in_either_order():
+    first = crossing(kvco_lock=256.26, fm=-129.9)
+    second = crossing(kvco_lock=248.2, fm=-127.5)
+    for names in (("a", "b"), ("b", "a")):
+        runs = crossing_runs(**{names[0]: first, names[1]: second})
+        lines, _ = record.crossings_summary(runs, list(names))
+        assert f"largest kvco_lock_mhz_per_v: 256.26 at {names[0]}, missed at {names[0]} (at most 250 MHz/V)" in lines
+        assert f"largest pn_varactor_fm_dbc: -127.5 at {names[1]}, missed at {names[1]} (at most -128 dBc/Hz)" in lines
+    runs = crossing_runs(a=crossing(kvco_lock=249.9, fm=-128.1))
+    lines, _ = record.crossings_summary(runs, ["a"])
+    assert "largest kvco_lock_mhz_per_v: 249.9 at a, met (at most 250 MHz/V)" in lines
+    assert "largest pn_varactor_fm_dbc: -128.1 at a, met (at most -128 dBc/Hz)" in lines
+
+
 def test_crossings_summary_shows_missing_and_garbled_runs():
     runs = crossing_runs(a=crossing(low=20), b=crossing(kvco="nan"), c=crossing(low=16))
     del runs["c"]["reach_high_mhz"]
     lines, incomplete = record.crossings_summary(runs, ["a", "b", "c", "d"])
     assert incomplete
-    assert lines[0] == "a: band_code=6 amp_code=3 reach_low_mhz=20 reach_high_mhz=50.0 kvco_mhz_per_v=180.0"
+    assert lines[0] == ("a: band_code=6 amp_code=3 reach_low_mhz=20 reach_high_mhz=50.0 kvco_mhz_per_v=180.0 "
+                        "vtune_lock_v=0.8 kvco_lock_mhz_per_v=220.0 pn_varactor_fm_dbc=-131.0")
     assert lines[1] == "b: kvco_mhz_per_v=nan is not a finite number"
     assert lines[2] == "c: no reach_high_mhz"
     assert lines[3] == "d: no figures printed; its run above shows why"
