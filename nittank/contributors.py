@@ -6,7 +6,7 @@ import math
 import re
 import sys
 
-from . import lock, phasenoise, post, sim, trim, trimbench, waves
+from . import phasenoise, sim, trimbench
 
 # output of each summary run, and what it is
 SUMMARIES = {
@@ -46,36 +46,23 @@ def report(name, densities):
 def main():
     header, netlist, folder = sim.environment_paths()
     try:
-        band, amp = trimbench.trim_die(header, netlist, folder)
-        at_corner = sim.header_at(header)
-        found = trimbench.run_all({name: (band, amp, tune) for name, tune in trimbench.TUNE_POINTS.items()},
-                                  at_corner, netlist, folder)
-        curve = [(trimbench.TUNE_POINTS[name], point["frequency"]) for name, point in found.items()]
-        tune, at_lock, _ = trimbench.find_lock(at_corner, netlist, folder, band, amp, curve)
-        operating = trimbench.parameters(band, amp, tune)
-        tail = phasenoise.tail_current(at_corner, netlist, folder, operating)
-        sensitivities, _ = trimbench.sensitivities(at_corner, netlist, folder, band, amp, tune, tail)
-        running = at_lock["lock"]
-        noise = phasenoise.estimate(at_corner, netlist, folder, operating, running["frequency"], running["tank_swing"],
-                                    sensitivities, summary=True)
+        die = trimbench.trimmed_die(header, netlist, folder, summary=True)
         tables = {name: phasenoise.contributions(folder / f"{name}_devices.txt") for name in SUMMARIES}
 
         # the tail's noise near 2 f0, which the switching pair turns into phase noise; the balanced
         # operating point holds no switching, so .noise cannot carry it into the estimate
-        weights = " ".join(f"{key}={sensitivities[key]:.6g}" for key in ("k_high", "k_low", "k_tail"))
-        tail_2f0 = phasenoise.noise_density(at_corner, netlist, folder, operating, weights, "tail_noise",
-                                            2 * running["frequency"], "noise_tail_2f0")
-    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError,
-            lock.LockError, KeyError) as error:
+        tail_2f0 = phasenoise.noise_density(die.header, netlist, folder, die.operating, phasenoise.weights(die.shares),
+                                            "tail_noise", 2 * die.running["frequency"], "noise_tail_2f0")
+    except trimbench.ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
-    temperature = float(re.search(r"(?m)^\.temp\s+(\S+)", at_corner)[1])
+    temperature = float(re.search(r"(?m)^\.temp\s+(\S+)", die.header)[1])
     kt4 = 4 * phasenoise.BOLTZMANN * (temperature + 273.15)
-    print(f"band_code = {band}")
-    print(f"amp_code = {amp}")
-    print(f"vtune_lock_v = {tune:.6g}")
-    for name, value in noise.items():
+    print(f"band_code = {die.band}")
+    print(f"amp_code = {die.amp}")
+    print(f"vtune_lock_v = {die.tune:.6g}")
+    for name, value in die.noise.items():
         print(f"{name} = {value:.6g}")
     for name, what in SUMMARIES.items():
         print(f"contributor: {name} is the {what}")
@@ -83,7 +70,7 @@ def main():
             print(line)
     # Rael and Abidi's tail term, (4/9) R_p i^2 / 4kT, with i the tail current's noise near 2 f0
     print(f"tail_noise_2f0_na_rthz = {tail_2f0 * 1e9:.6g}")
-    print(f"noise_factor_tail_2f0_not_in_estimate = {4 / 9 * noise['rp_ohm'] * tail_2f0**2 / kt4:.6g}")
+    print(f"noise_factor_tail_2f0_not_in_estimate = {4 / 9 * die.noise['rp_ohm'] * tail_2f0**2 / kt4:.6g}")
     return 0
 
 

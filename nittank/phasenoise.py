@@ -149,6 +149,11 @@ def noise_density(header_text, netlist, folder, parameters, weights, output, fre
     return float(found[0])
 
 
+def weights(sensitivities):
+    """The noise deck's .param line for the FM outputs' weights."""
+    return " ".join(f"{key}={sensitivities[key]:.6g}" for key in ("k_high", "k_low", "k_tail"))
+
+
 def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, sensitivities, summary=False):
     """sensitivities: -df/dV of each gate group's bias in Hz/V (k_high, k_low) and -df/dI of the tail
     current in Hz/A (k_tail), each at the operating point that parameters give."""
@@ -162,10 +167,10 @@ def estimate(header_text, netlist, folder, parameters, f0_hz, tank_swing_v, sens
 
     # active noise current into the shorted tank at f0; the gates' noise as FM; the tail current's noise
     # at the offset; and both FM paths in one output, so that any correlation between them counts
-    weights = " ".join(f"{key}={sensitivities[key]:.6g}" for key in ("k_high", "k_low", "k_tail"))
     runs = {"noise_tank_current": ("sense", f0_hz), "noise_gate_fm": ("fm", OFFSET_HZ),
             "noise_tail": ("tail_noise", OFFSET_HZ), "noise_fm": ("fm_total", OFFSET_HZ)}
-    density = {name: noise_density(header_text, netlist, folder, parameters, weights, output, frequency, name, summary)
+    density = {name: noise_density(header_text, netlist, folder, parameters, weights(sensitivities), output, frequency,
+                                   name, summary)
                for name, (output, frequency) in runs.items()}
 
     noise_factor = density["noise_tank_current"]**2 * r_p / (4 * BOLTZMANN * (temperature + 273.15))

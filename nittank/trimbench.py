@@ -1,7 +1,7 @@
 """Trim bench: trim a die at 27 C and 1.8 V, then measure it at the corner with the codes held."""
 
 import concurrent.futures
-import os
+import dataclasses
 import sys
 
 import numpy as np
@@ -137,30 +137,56 @@ def find_lock(header_text, netlist, folder, band, amp, curve):
                          f"in {LOCK_ROUNDS} rounds (last error {error / 1e6:.3g} MHz)")
 
 
+# what a bench of the trimmed die reports as a failed simulation or measurement
+ERRORS = (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError,
+          lock.LockError, KeyError)
+
+
+@dataclasses.dataclass
+class Die:
+    """The trimmed die at the corner, and at its lock point."""
+    band: int
+    amp: int
+    header: str
+    tune_points: dict
+    tune: float
+    running: dict
+    kvco_lock: float
+    operating: str
+    tail: float
+    shares: dict
+    biases: dict
+    noise: dict
+
+
+def trimmed_die(header, netlist, folder, summary=False):
+    """Trim the die, run it at the tune points, find its lock point and estimate its noise there."""
+    band, amp = trim_die(header, netlist, folder)
+    at_corner = sim.header_at(header)
+    found = run_all({name: (band, amp, tune) for name, tune in TUNE_POINTS.items()}, at_corner, netlist, folder)
+
+    # where the die runs: the vtune that makes 2.4 GHz, and every noise figure taken there
+    curve = [(TUNE_POINTS[name], point["frequency"]) for name, point in found.items()]
+    tune, at_lock, kvco_lock = find_lock(at_corner, netlist, folder, band, amp, curve)
+    running = at_lock["lock"]
+    operating = parameters(band, amp, tune)
+    tail = phasenoise.tail_current(at_corner, netlist, folder, operating)
+    shares, biases = sensitivities(at_corner, netlist, folder, band, amp, tune, tail)
+    noise = phasenoise.estimate(at_corner, netlist, folder, operating, running["frequency"], running["tank_swing"],
+                                shares, summary)
+    return Die(band, amp, at_corner, found, tune, running, kvco_lock, operating, tail, shares, biases, noise)
+
+
 def main():
     header, netlist, folder = sim.environment_paths()
     try:
-        band, amp = trim_die(header, netlist, folder)
-        at_corner = sim.header_at(header)
-
-        # the die at the corner with its codes held
-        found = run_all({name: (band, amp, tune) for name, tune in TUNE_POINTS.items()}, at_corner, netlist, folder)
-        kvco = (found["f_vt1v3_ghz"]["frequency"] - found["f_vt0v5_ghz"]["frequency"]) / 0.8
-
-        # where the die runs: the vtune that makes 2.4 GHz, and every noise figure taken there
-        curve = [(TUNE_POINTS[name], point["frequency"]) for name, point in found.items()]
-        tune, at_lock, kvco_lock = find_lock(at_corner, netlist, folder, band, amp, curve)
-        running = at_lock["lock"]
-        operating = f"{parameters(band, amp, tune)}"
-        tail = phasenoise.tail_current(at_corner, netlist, folder, operating)
-        shares, biases = sensitivities(at_corner, netlist, folder, band, amp, tune, tail)
-        noise = phasenoise.estimate(at_corner, netlist, folder, operating, running["frequency"], running["tank_swing"],
-                                    shares)
-    except (sim.SimulationError, post.BenchError, waves.WaveError, trim.TrimError, phasenoise.NoiseError,
-            lock.LockError, KeyError) as error:
+        die = trimmed_die(header, netlist, folder)
+    except ERRORS as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    band, amp, found, running = die.band, die.amp, die.tune_points, die.running
+    kvco = (found["f_vt1v3_ghz"]["frequency"] - found["f_vt0v5_ghz"]["frequency"]) / 0.8
     print(f"band_code = {band}")
     print(f"amp_code = {amp}")
     for name in TUNE_POINTS:
@@ -169,17 +195,17 @@ def main():
     print(f"reach_low_mhz = {(trim.TARGET_FREQUENCY_HZ - found['f_vt0v3_ghz']['frequency']) / 1e6:.6g}")
     print(f"reach_high_mhz = {(found['f_vt1v5_ghz']['frequency'] - trim.TARGET_FREQUENCY_HZ) / 1e6:.6g}")
     print(f"kvco_mhz_per_v = {kvco / 1e6:.6g}")
-    print(f"vtune_lock_v = {tune:.6g}")
+    print(f"vtune_lock_v = {die.tune:.6g}")
     print(f"f_lock_ghz = {running['frequency'] / 1e9:.7g}")
-    print(f"kvco_lock_mhz_per_v = {kvco_lock / 1e6:.6g}")
+    print(f"kvco_lock_mhz_per_v = {die.kvco_lock / 1e6:.6g}")
     print(f"swing_pk_v = {running['swing']:.6g}")
     print(f"tank_swing_pk_v = {running['tank_swing']:.6g}")
     print(f"idd_ma = {running['supply_current'] * 1e3:.6g}")
-    print(f"tail_ma = {tail * 1e3:.6g}")
-    print(f"swing_fm_khz_per_ua = {-shares['k_tail'] * 1e-9:.6g}")
-    for node, value in biases.items():
+    print(f"tail_ma = {die.tail * 1e3:.6g}")
+    print(f"swing_fm_khz_per_ua = {-die.shares['k_tail'] * 1e-9:.6g}")
+    for node, value in die.biases.items():
         print(f"{node}_v = {value:.6g}")
-    for name, value in noise.items():
+    for name, value in die.noise.items():
         print(f"{name} = {value:.6g}")
     return 0
 
