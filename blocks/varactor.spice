@@ -2,7 +2,7 @@
 
 * A pfet whose source and drain sit at vss cannot invert while its gate stays above ground,
 * so the capacitance falls steadily as vtune lifts the well above the gate. The gates sit at
-* vvar (1.01 V at tt) and vvar_low (0.64 V) from the bias string, and each group's step in the
+* vvar (0.99 V at tt) and vvar_low (0.56 V) from the bias string, and each group's step in the
 * tuning curve lands in its own part of 0.3 to 1.5 V, which straightens the curve.
 .subckt varactor tp tn gate_p gate_n gate_low_p gate_low_n vtune vvar vvar_low vss
 
