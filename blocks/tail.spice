@@ -26,9 +26,17 @@ xcas itail vcg mid vss sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=40 ad=116 as=116 
 
 * cascode bias: icas into a long diode puts vcas near the cascode's Vgs + 0.35 V
 xcb icas icas vss vss sky130_fd_pr__nfet_01v8 w=1 l=5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* reservoir for the cascode gate charge at enable, about 5 times that gate
+* reservoir for the cascode gate charge at enable, about 20 times that gate
+* Its 27 pF on the diode's 1/gm also puts a pole near 175 kHz in front of the cascode gate, which
+* keeps the bias's icas noise at 1 MHz out of the tail current.
 xcr1 vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcr2 vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcr3 vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcr4 vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcr5 vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcr6 vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcr7 vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcr8 vss icas vss vss sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * enable: transmission gate onto the cascode gate, pull-down when off
 xten icas tail_en vcg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
