@@ -10,8 +10,8 @@ CELLS_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_h
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # recorded runs; scripts/record.py names the benches and corners of each
 RECORDS := varactor-cv tune-sweep startup-pair bias-step stress settle block-crossings crossings trim-mismatch \
-	loaded-q trim-temperature trim-supply model-sweep trim-yield schematic-views iref-start vtune-load \
-	vtune-load-schematic noise-contributors
+	loaded-q trim-temperature trim-supply model-sweep trim-yield schematic-views iref-start tail-enable \
+	vtune-load vtune-load-schematic noise-contributors
 
 .PHONY: all setup build typical test pytest signoff pending records $(RECORDS) datasheet clean
 

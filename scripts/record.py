@@ -19,6 +19,7 @@ RECORDS = {
     "startup-pair": ("startup_pair", ["startup", "startup_small"], ["tt", "ss_cold"], ()),
     "bias-step": ("bias_step", ["bias_step"], ["tt", "ss_cold", "ff_hot"], ()),
     "iref-start": ("iref_start", ["iref_start"], CORNERS, ()),
+    "tail-enable": ("tail_enable", ["tail_enable"], CORNERS, ()),
     "vtune-load": ("vtune_load", ["vtune_load"], CORNERS, ()),
     "vtune-load-schematic": ("vtune_load_schematic", ["vtune_load"], CORNERS, ()),
     "noise-contributors": ("noise_contributors", ["noise_contributors"], ["tt", "ff_hot"], ("contributor:",)),
