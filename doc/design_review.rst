@@ -8,7 +8,9 @@ R11 came from a second reading of the plan and the specification after the first
 circuit existed, R12 to R19 from a review of the first circuit's waveforms and
 netlists and of the layout plan, and R20 to R28 from a review of the drawn core, the model
 and the datasheet, with the trim bench run at crossings of process against supply and
-temperature, and of the plan for the fine tune and the quadrature stage.
+temperature, and of the plan for the fine tune and the quadrature stage. R29 to R39 came from
+a review of the two-group varactor and of the plans for phase noise at the lock point and for
+drawing the current path.
 
 .. list-table::
    :header-rows: 1
@@ -278,3 +280,97 @@ temperature, and of the plan for the fine tune and the quadrature stage.
      - Minor
      - Input range 1.7 to 3.2 GHz, and supply_current judged with the divider enabled.
      - open: the quadrature stage is not built yet (signoff/pending, quadrature-stage)
+   * - R29
+     - Phase noise was judged at vtune = vdd/2, while the trimmed die runs where it makes
+       2.4 GHz and the tuning curve is a hump. At ff_hot the lock point was 0.63 V with a
+       local Kvco of 253 MHz/V and the gates' FM term -127.45 dBc/Hz, over its budget.
+     - Serious
+     - The trim bench finds the lock point from its tune points (a monotone cubic), confirms
+       it by a run within 2 MHz and takes the local Kvco from runs 50 mV either side; every
+       noise figure, the swing and the supply current are read there. New row
+       fine_tune_kvco_lock, at most 250 MHz/V. The lower gate bias tap moved to 25 of 44
+       diffusion segments, which separates the two groups' steps.
+     - Rows fine_tune_kvco_lock (239.9 MHz/V at ff_cold) and varactor_fm_noise (-130.7 dBc/Hz
+       at ff_cold), ``make test`` at 46ec67a. ``make crossings``: at all 20 crossings the local Kvco at the lock point is at
+       most 247.6 MHz/V and the FM term at most -129.2 dBc/Hz. ``make
+       tune-sweep``: the local Kvco over 0.5 to 1.3 V at every corner
+   * - R30
+     - The tail current's noise moves the frequency through the swing and the AC-coupled
+       gates, a path no .noise run at the balanced point sees: -115.3 dBc/Hz at tt, 15 dB over
+       everything else in the FM budget, from 0.69 nA per root hertz of tail current at 1 MHz.
+     - Serious
+     - The trim bench measures the sensitivity by two runs that differ only in a bench current
+       of 1.5 % of the tail current in both signs at the tail port, takes the tail current's
+       noise from .noise and forms the FM term from the gates and the tail in one .noise
+       output. The tail's gate filter moved to about 13.6 kHz (400 kOhm into about 31 pF), with
+       a switch that bypasses it for a few microseconds after tail_en rises, its mirror to
+       L = 2 um and its cascode diode's reservoir to 27 pF; the varactor's gate feeds were
+       doubled to 2.53 and 4.78 MOhm a side.
+     - Trim bench figures pn_swing_fm_dbc (-133.5 dBc/Hz at ff_cold, the worst corner) and
+       tail_noise_na_rthz (0.074 to 0.088 nA), row varactor_fm_noise, ``make
+       noise-contributors`` (doc/runs/noise_contributors.txt). That record also gives the
+       tail's noise near 2 f0, which the switching pair turns into phase noise: by Rael and
+       Abidi's relation it would add 8.3 to the noise factor of 6.8 at tt, far more than the
+       review's hand figure of about 1. It is not in the estimate; the datasheet names it
+   * - R31
+     - A DAC step reaches the tail through its gate filter too slowly to measure in a short
+       window, and a settled lead-in would cost about 25 minutes a corner.
+     - Serious
+     - The paired runs of R30 from one operating point, which share the gate charge and the
+       drift.
+     - The trim bench's time at tt, run alone: 108 s before the lock point and 121 s after
+       (scratch ``signoff sim``), and the CI wall time in the README
+   * - R32
+     - The model-moving fault (DAC bit 2 as two units) patches only blocks/dac.spice and goes
+       dark once the DAC is drawn.
+     - Serious
+     - The patch will edit layout/dac.tcl as well when the DAC is drawn.
+     - open: the DAC is not drawn yet (signoff/pending, drawn-dac); the fault still reaches
+       the simulated netlist through the schematic
+   * - R33
+     - The tail strap would be sized under the tail's largest current, near 10.5 mA.
+     - Serious
+     - Size the tail cell's strap and check the core's for 11 mA.
+     - open: the tail is not drawn yet (signoff/pending, drawn-tail)
+   * - R34
+     - Size comments carried a sheet figure 9 % low.
+     - Minor
+     - The comments give signoff's simulated values: varactor feeds 2.53 and 4.78 MOhm a side
+       (after R30's change), bank hold legs about 200 kOhm, the tail filter's corner near
+       13.6 kHz.
+     - The comments in blocks/varactor.spice, scripts/bank_gen.py (blocks/bank.spice) and
+       blocks/tail.spice
+   * - R35
+     - Merged fingers share one mismatch draw.
+     - Minor
+     - The design notes state the core's case, which overstates each merged device's spread;
+       the DAC will keep one device per unit when drawn.
+     - doc/design_notes.md, "Merged fingers and mismatch in the core"; the drawn DAC's row
+       is open (drawn-dac)
+   * - R36
+     - Each drawn cell's bench needs its neighbours' real loads.
+     - Minor
+     - The benches of the drawn cells will carry them.
+     - open: the bias, DAC and tail are not drawn yet (drawn-bias, drawn-dac, drawn-tail)
+   * - R37
+     - Magic's extraction puts about 2 pF of invented junction from vss to vtune.
+     - Minor
+     - The pending row's reason starts with 'tool:', and the vtune-load record stands in.
+     - ``make vtune-load`` and ``make vtune-load-schematic``: 3.00 pF against 1.61 pF on the
+       fine-tune pin at tt; signoff/pending, extraction-vtune-junction
+   * - R38
+     - The stress record took gate to well as a varactor's oxide voltage in depletion.
+     - Minor
+     - The record reads a varactor's oxide from its gate charge over its oxide capacitance.
+     - ``make stress`` (doc/runs/stress.txt, at 1ea0687): at ff_cold with the trimmed codes and
+       vtune = vdd the lower group reads 2.047 V from gate to well but 0.487 V across its oxide
+       by charge; the largest judged oxide is 1.965 V (a bank switch, gate to drain) at the
+       trimmed codes and 1.966 V with amplitude code 7, so the item left signoff/pending
+   * - R39
+     - The band trim probed at amplitude code 4, so a die that trims to a low amplitude code
+       could land about 20 MHz beyond half a band step.
+     - Minor
+     - trim.trim_codes probes the band again at the die's own amplitude code when it differs
+       from the first probes', and the trim bench uses it.
+     - tests/test_trim.py: a die whose frequency moves 1.2 % with the amplitude code trims to
+       the band nearest 2.4 GHz at its held codes, in both cases of the amplitude code

@@ -10,11 +10,13 @@ procedure and then held over supply (1.62 to 1.98 V) and temperature (-40 to 125
 The tail bias tracks the spiral's loss. iref runs through a met1 replica resistor and an
 OTA copies that voltage onto a poly resistor, so the DAC's unit current rises with metal
 resistance (about 2.7e-3/K) and the swing stays inside 0.6 to 1.0 V over temperature with
-one trim.
+one trim. Because the varactor gates are AC-coupled, the swing also moves the frequency, so the
+tail mirror's gate sits behind a filter with its corner near 13.6 kHz, which keeps the bias and
+DAC noise at 1 MHz off the frequency.
 
 The varactor pfets have their sources and drains on vss and their wells on vtune, so they
 never invert and their capacitance falls steadily as vtune rises. Their gates are AC-coupled
-to the tank in two groups (54 and 18 units a side) biased 0.37 V apart, which
+to the tank in two groups (54 and 18 units a side) biased 0.43 V apart, which
 straightens the tuning curve over 0.3 to 1.5 V. Both biases come from 10 uA of iref in an n+
 diffusion string, so they do not follow vdd, and the diffusion's temperature coefficient
 follows the varactor's C-V.
@@ -51,79 +53,88 @@ in blocks/nittank.spice.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in `make test`
-at commit 38b9c95, SIGNOFF PASS on both; .ci/run on a clean clone of the commit that carries
-this table, with an empty HOME, gave the same tables. The worst corner is named: the
-specification's five and ff_hot_rc_high (fast process, 1.98 V, 125 C, res and cap high), a
-crossing kept as a corner of every row since it once stopped the start-up bench. Each run leaves
-the same tables in build/signoff/nittank/spec/table.md and build/signoff/core/spec/table.md.
-The core (pair, bank, varactor pair) is simulated from its extracted layout, capacitance
-only; the tank model, tail, DAC, bias, buffer and ctrl are still schematics with estimated
-wire loads (blocks/wires.spice). Phase noise is an estimate by Leeson's relation from .noise
-at the balanced operating point and the tank's loaded Q, plus the varactor-bias FM term,
-because ngspice has no periodic noise analysis.
+at commit 46ec67a, SIGNOFF PASS on both. The worst corner is named: the specification's five
+and ff_hot_rc_high (fast process, 1.98 V, 125 C, res and cap high), a crossing kept as a corner
+of every row since it once stopped the start-up bench. Each run leaves the same tables in
+build/signoff/nittank/spec/table.md and build/signoff/core/spec/table.md. The core (pair,
+bank, varactor pair) is simulated from its extracted layout, capacitance only; the tank model,
+tail, DAC, bias, buffer and ctrl are still schematics with estimated wire loads
+(blocks/wires.spice). The trim bench judges the trimmed die at its lock point, the vtune at
+which it makes 2.4 GHz, since that is where a loop holds it. Phase noise there is an estimate
+by Leeson's relation from .noise at the balanced operating point and the tank's loaded Q, plus
+the FM terms of the varactor gates and of the tail current's noise through the swing, because
+ngspice has no periodic noise analysis.
 
 | Row | Limit | Figure (worst corner) | From |
 |---|---|---|---|
 | tank_inductance | 1.95 to 2.05 nH | 2.000 nH (tt) | tank model |
 | tank_q | 9.5 to 10.5 | 10.04 (tt) | tank model |
-| function_typical_frequency | 2.1 to 2.7 GHz | 2.291 GHz (tt) | extracted core |
-| function_typical_swing | at least 0.3 V | 0.777 V (tt) | extracted core |
-| function_frequency | 2.1 to 2.7 GHz | 2.151 (ss_hot) to 2.408 GHz | extracted core |
-| function_swing | at least 0.3 V | 0.654 V (ss_hot) | extracted core |
-| band_top | at least 2.7 GHz | 2.874 GHz (ss_hot) | extracted core |
-| band_bottom | at most 2.1 GHz | 2.068 GHz (ff_cold) | extracted core |
+| function_typical_frequency | 2.1 to 2.7 GHz | 2.288 GHz (tt) | extracted core |
+| function_typical_swing | at least 0.3 V | 0.756 V (tt) | extracted core |
+| function_frequency | 2.1 to 2.7 GHz | 2.150 (ss_hot) to 2.407 GHz | extracted core |
+| function_swing | at least 0.3 V | 0.649 V (ss_hot) | extracted core |
+| band_top | at least 2.7 GHz | 2.876 GHz (ss_hot) | extracted core |
+| band_bottom | at most 2.1 GHz | 2.066 GHz (ff_cold) | extracted core |
 | band_monotonic | at least 0 LSB | 0.980 LSB (ff_cold) | extracted core |
-| band_monotonic_mismatch, 10 samples | at least 0 LSB | 0.981 LSB (tt sample 2) | extracted core |
-| amplitude_monotonic | at least 0 LSB | 0.967 LSB (ss_hot) | schematic |
-| amplitude_monotonic_mismatch, 10 samples | at least 0 LSB | 0.915 LSB (tt sample 8) | schematic |
-| tune_reach_low | at most 2.4 GHz | 2.342 GHz (ff_hot_rc_high) | extracted core |
-| tune_reach_high | at least 2.4 GHz | 2.464 GHz (ss_hot) | extracted core |
-| swing | 0.6 to 1.0 V | 0.657 (ss_hot) to 0.896 V | extracted core |
-| supply_current | at most 12 mA | 7.16 mA (tt) | extracted core |
-| phase_noise | at most -105 dBc/Hz | -122.0 dBc/Hz (tt), estimate | extracted core |
-| startup_time | at most 200 ns | 14.4 ns (ss_cold) | extracted core |
-| startup_every_corner | at most 400 ns | 17.8 ns (ff_hot_rc_high) | extracted core |
+| band_monotonic_mismatch, 10 samples | at least 0 LSB | 0.981 LSB (tt sample 7) | extracted core |
+| amplitude_monotonic | at least 0 LSB | 0.977 LSB (ss_hot) | schematic |
+| amplitude_monotonic_mismatch, 10 samples | at least 0 LSB | 0.879 LSB (tt sample 8) | schematic |
+| tune_reach_low | at most 2.4 GHz | 2.329 GHz (ff_cold) | extracted core |
+| tune_reach_high | at least 2.4 GHz | 2.459 GHz (ss_hot) | extracted core |
+| swing | 0.6 to 1.0 V | 0.699 (ss_hot) to 0.871 V | extracted core |
+| supply_current | at most 12 mA | 6.93 mA (tt) | extracted core |
+| phase_noise | at most -105 dBc/Hz | -122.2 dBc/Hz (tt), estimate | extracted core |
+| startup_time | at most 200 ns | 11.3 ns (ss_cold) | extracted core |
+| startup_every_corner | at most 400 ns | 11.3 ns (ff_hot_rc_high) | extracted core |
 | bias_stability | at least 45 deg | 62.6 deg (ss_cold) | schematic |
 | core_band_top (signoff/core.toml) | at least 2.7 GHz | 2.883 GHz (ss_cold) | extracted core |
-| phase_noise_stretch | at most -112 dBc/Hz | -118.7 dBc/Hz (ff_hot_rc_high), estimate | extracted core (stretch, met) |
-| tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.369 GHz (ff_hot_rc_high) | extracted core (stretch, met) |
-| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.450 GHz (ss_hot) | extracted core (stretch, met) |
-| model_agreement | at most 2 % | 1.19 % (ss_hot) | model against extracted core |
+| phase_noise_stretch | at most -112 dBc/Hz | -119.5 dBc/Hz (ss_hot), estimate | extracted core (stretch, met) |
+| tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.369 GHz (ff_hot) | extracted core (stretch, met) |
+| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.444 GHz (ss_hot) | extracted core (stretch, met) |
+| model_agreement | at most 2 % | 1.26 % (ss_cold) | model against extracted core |
 | logic_bench | 0 errors | 0 | RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | flow_routing | 0 violations | 0 | stock OpenROAD flow, sky130hd |
 | flow_slack_slow | at least 0 ns | 4.37 ns (ss_n40C_1v60, 5 % derate) | stock OpenROAD flow |
 | flow_slack_fast | at least 0 ns | 6.76 ns (ff_n40C_1v95, 5 % derate) | stock OpenROAD flow |
-| fine_tune_kvco (own) | 140 to 250 MHz/V | 176 (ff_hot) to 232 MHz/V (ff_hot_rc_high) | extracted core |
-| fine_tune_reach_low (own) | at least 15 MHz | 58.4 MHz (ff_hot_rc_high) | extracted core |
-| fine_tune_reach_high (own) | at least 15 MHz | 64.2 MHz (ss_hot) | extracted core |
-| varactor_fm_noise (own) | at most -128 dBc/Hz | -129.4 dBc/Hz (ff_hot_rc_high), estimate | extracted core |
+| fine_tune_kvco (own) | 140 to 250 MHz/V | 168 (ff_hot) to 197 MHz/V (ff_hot_rc_high) | extracted core |
+| fine_tune_kvco_lock (own) | at most 250 MHz/V | 239.8 MHz/V (ff_cold) | extracted core |
+| fine_tune_reach_low (own) | at least 15 MHz | 70.6 MHz (ff_cold) | extracted core |
+| fine_tune_reach_high (own) | at least 15 MHz | 58.7 MHz (ss_hot) | extracted core |
+| varactor_fm_noise (own) | at most -128 dBc/Hz | -130.7 dBc/Hz (ff_cold), estimate | extracted core |
 | gate_bias_headroom (own) | at most 1.37 V at 1.62 V | 1.184 V (ss_hot) | schematic bias, extracted core |
 
-The rows marked own are the project's budgets for the fine tune, beyond the specification's
-rows, in signoff/nittank.toml; they read figures that the trim bench prints. The budgets that
-need runs CI does not make are shown by recorded runs: supply pushing with the trimmed codes
-at tt from 1.62 to 1.98 V is 2.5, -0.3 and 6.7 MHz/V at vtune 0.5, 0.9 and 1.3 V against at most
-40 MHz/V (`make trim-supply`); at all 20 crossings of process, supply and temperature the trimmed
-die keeps at least 32.6 MHz of reach at 0.3 V and 56.8 MHz at 1.5 V, with Kvco from 154 to
-231 MHz/V, FM noise at most -129.1 dBc/Hz and the upper gate bias at most 1.292 V at 1.62 V
-(`make crossings`); and on the model 100 of 100 dies reach 2.4 GHz inside 0.3 to 1.5 V at
-every corner, raw and re-centred on the transistor die (`make trim-yield`).
+The rows marked own are the project's budgets for the fine tune and its noise, beyond the
+specification's rows, in signoff/nittank.toml; they read figures that the trim bench prints.
+The FM budget holds the varactor gates' noise and the tail current's noise through the swing
+together, at the lock point; the tail's gate filter (a corner near 13.6 kHz) and the varactor's
+doubled gate feeds (2.53 and 4.78 MOhm a side) bring it from -115.6 to -130.7 dBc/Hz at the
+worst corner. The budgets that need runs CI does not make are shown by recorded runs: at all 20
+crossings of process, supply and temperature the trimmed die keeps at least 64.7 MHz of reach at
+0.3 V and 51.2 MHz at 1.5 V, with a mean Kvco from 146 to 204 MHz/V, a local Kvco at the lock
+point of at most 247.6 MHz/V, FM noise at most -129.2 dBc/Hz and the upper gate bias at most
+1.292 V at 1.62 V (`make crossings`). `make noise-contributors` gives each
+block's share of the tank noise current and of the FM term at tt and ff_hot. Supply pushing
+(2.5, -0.3 and 6.7 MHz/V at vtune 0.5, 0.9 and 1.3 V, `make trim-supply`) and the model's trim
+yield (100 of 100 dies at every corner, `make trim-yield`) were recorded at 38b9c95, before the
+tail and gate-feed changes, and were not run again.
 
-Steady-state benches start with en high in the operating point. From an enable step the
-swing settles within 1 % after 1.84 us at ss_hot and 1.54 us at ff_cold, and the frequency
-within 1 % after 5 ns (`make settle`, doc/runs/settle.txt). The frequency then drifts by
-up to 0.15 % over about a microsecond while the varactor gates recharge, which a PLL
-tracks; signoff/pending lists it against the 0.05 % the benches' windows are held to.
+Steady-state benches start with en high in the operating point. From an enable step the tail
+current is within 1 % after 0.26 to 1.75 us (`make tail-enable`), because a switch bypasses the
+tail's gate filter for a few microseconds after tail_en rises, and the trimmed die's swing is within
+1 % after 0.22 us at ss_hot and 0.17 us at ff_cold (`make settle`, at 1ea0687). The frequency then
+drifts by up to 0.15 % over microseconds while the varactor gates recharge, which a PLL tracks;
+signoff/pending lists it against the 0.05 % the benches' windows are held to. After iref
+arrives the tail current needs 60 to 77 us to settle within 1 % (`make iref-start`).
 
 The core's DRC is clean in both of signoff's decks and its LVS matches. Its area is
 78,576 um^2 (core.area_um2 of the same run), 240 by 327 um. The three planted faults of the
 whole circuit (the band MSB drawn as four units, amplitude bit 2 as two DAC units, and two
 bank bits swapped in ctrl) and the core's dropped via are each caught. signoff/pending lists
 what is not met or not built, and CI prints it: the frequency drift after enable described
-above; the varactor's gate-to-well voltage at ff_cold with vtune at vdd (1.984 V against
-1.98 V in `make stress`); the quadrature stage, which is not built yet; and an artefact of the
-extraction that puts about 2 pF of invented junction between vss and vtune.
+above; the quadrature stage, which is not built yet; the bias, DAC and tail, whose locked cells
+are not drawn yet; and an artefact of the extraction that puts about 1.4 pF of invented junction
+between vss and vtune, with `make vtune-load` standing in.
 
 doc/datasheet.md describes the macro to an integrator, with its characteristics over the
 corners, the trim procedure and plots made by `make datasheet`.
@@ -173,8 +184,10 @@ write their results, failures too, under doc/runs: `make varactor-cv`, `make tun
 `make startup-pair`, `make bias-step`, `make stress`, `make settle`,
 `make block-crossings`, `make crossings`, `make trim-mismatch`, `make loaded-q`,
 `make trim-temperature`, `make trim-supply`, `make schematic-views` (the trim and model
-benches on the schematic core at tt), and on the model `make model-sweep` and
-`make trim-yield`. `make crossings` runs the trim bench at the 20 crossings of process,
+benches on the schematic core at tt), `make iref-start` (the tail current from iref's
+arrival), `make tail-enable` (the tail current from tail_en), `make vtune-load` and `make vtune-load-schematic` (the fine-tune pin's load on both
+core views), `make noise-contributors` (each block's share of the noise at the lock point),
+and on the model `make model-sweep` and `make trim-yield`. `make crossings` runs the trim bench at the 20 crossings of process,
 supply and temperature, with res and cap on the supply's side, and closes with each
 crossing's codes, reach and Kvco and the least reach at each end; `make block-crossings`
 runs the shorter block benches at six crossings. Both crossing records and the trim's

@@ -50,31 +50,46 @@ amplitude codes from the trim at 27 C and 1.8 V, then held at the corner.
 
 | Parameter | Conditions | Min | Typ | Max | Unit |
 |---|---|---|---|---|---|
-| Frequency, band code 0 | vtune = vdd/2, amplitude code 4 | 2.874 (ss_hot) | 2.982 | 3.089 (ff_hot) | GHz |
-| Frequency, band code 15 | vtune = vdd/2, amplitude code 4 | 1.804 (ss_hot) | 1.941 | 2.068 (ff_cold) | GHz |
-| Frequency, band code 8 | vtune = vdd/2, amplitude code 4 | 2.151 (ss_hot) | 2.291 | 2.408 (ff_hot) | GHz |
-| Frequency, trimmed | vtune = 0.3 V | 2.260 (ss_hot) | 2.298 | 2.330 (ff_cold) | GHz |
-| Frequency, trimmed | vtune = 1.5 V | 2.464 (ss_hot) | 2.496 | 2.526 (ff_cold) | GHz |
-| Kvco, trimmed | mean over vtune 0.5 to 1.3 V | 176 (ff_hot) | 188 | 200 (ss_cold) | MHz/V |
-| Kvco, trimmed, at the crossings | mean over vtune 0.5 to 1.3 V (`make crossings`) | 154 (fs, 1.98 V, 125 C) | | 231 (ff, 1.62 V, 125 C) | MHz/V |
-| Kvco, every band code | vtune = vdd/2 +- 0.1 V, model (`make model-sweep`) | 83 (ff_hot) | 126 to 281 | 368 (ss_hot) | MHz/V |
-| Supply pushing, trimmed | tt, 1.62 to 1.98 V, vtune 0.5 / 0.9 / 1.3 V (`make trim-supply`) | | 2.5 / -0.3 / 6.7 | | MHz/V |
-| Varactor gate bias vvar / vvar_low | from iref, not from vdd | 0.857 / 0.545 (ff_cold) | 0.994 / 0.632 | 1.184 / 0.753 (ss_hot) | V |
-| Output swing, trimmed | differential peak, vtune = vdd/2 | 0.657 (ss_hot) | 0.818 | 0.896 (ff_cold) | V |
-| Supply current, trimmed | from vdd, enabled | 5.27 (ff_cold) | 7.16 | 9.25 (ss_hot) | mA |
-| Phase noise at 1 MHz offset, trimmed | estimate, see below | -124.3 (ff_cold) | -122.0 | -118.9 (ss_hot) | dBc/Hz |
-| Varactor FM noise at 1 MHz, trimmed | estimate, part of the phase noise above | -132.7 (ss_cold) | -131.2 | -129.8 (ss_hot) | dBc/Hz |
-| Loaded tank Q, trimmed | at the oscillation frequency | 5.9 (ss_hot) | 9.3 | 15.4 (ff_cold) | |
-| Start-up time t90 | from en, band code 15, amplitude code 0, 1 mV imbalance | 8.9 (ff_cold) | 10.6 | 16.5 (ss_hot) | ns |
-| Swing settling to 1 % | from en, trimmed (`make settle`, ss_hot and ff_cold only) | 1.54 (ff_cold) | | 1.84 (ss_hot) | us |
-| Frequency settling to 1 % / 0.05 % | from en, trimmed (`make settle`, ss_hot and ff_cold only) | 0.005 / 0.073 (ss_hot) | | 0.003 / 1.01 (ff_cold) | us |
-| Model frequency error | band codes 0, 7, 8, 15 against the transistors | 0.60 (ff_cold) | 1.00 | 1.19 (ss_hot) | % |
+| Frequency, band code 0 | vtune = vdd/2, amplitude code 4 | 2.876 (ss_hot) | 2.988 | 3.091 (ff_hot) | GHz |
+| Frequency, band code 15 | vtune = vdd/2, amplitude code 4 | 1.804 (ss_hot) | 1.940 | 2.066 (ff_cold) | GHz |
+| Frequency, band code 8 | vtune = vdd/2, amplitude code 4 | 2.150 (ss_hot) | 2.288 | 2.407 (ff_cold) | GHz |
+| Frequency, trimmed | vtune = 0.3 V | 2.262 (ss_hot) | 2.298 | 2.329 (ff_cold) | GHz |
+| Frequency, trimmed | vtune = 1.5 V | 2.459 (ss_hot) | 2.493 | 2.522 (ff_cold) | GHz |
+| Lock point, trimmed | vtune at which the die makes 2.4 GHz | 0.635 (ff_hot) | 0.792 | 0.995 (ss_hot) | V |
+| Kvco at the lock point, trimmed | local, from vtune 50 mV either side | 187 (ss_hot) | 222 | 240 (ff_cold) | MHz/V |
+| Kvco, trimmed | mean over vtune 0.5 to 1.3 V | 168 (ff_hot) | 185 | 194 (ss_cold) | MHz/V |
+| Kvco, trimmed, at the crossings | mean over vtune 0.5 to 1.3 V (`make crossings`) | 146 (fs, 1.98 V, 125 C) | | 204 (sf, 1.62 V, -40 C) | MHz/V |
+| Kvco at the lock point, at the crossings | local (`make crossings`) | 171 (fs, 1.62 V, 125 C) | | 248 (sf, 1.98 V, -40 C) | MHz/V |
+| Kvco, trimmed, local | each 0.1 V step over vtune 0.5 to 1.3 V (`make tune-sweep`) | 75.8 (ff_hot) | 96 to 241 | 248 (ff_cold) | MHz/V |
+| Kvco, every band code | vtune = vdd/2 +- 0.1 V, model (`make model-sweep`, at 38b9c95) | 83 (ff_hot) | 126 to 281 | 368 (ss_hot) | MHz/V |
+| Supply pushing, trimmed | tt, 1.62 to 1.98 V, vtune 0.5 / 0.9 / 1.3 V (`make trim-supply`, at 38b9c95) | | 2.5 / -0.3 / 6.7 | | MHz/V |
+| Varactor gate bias vvar / vvar_low | from iref, not from vdd | 0.857 / 0.487 (ff_cold) | 0.994 / 0.565 | 1.184 / 0.672 (ss_hot) | V |
+| Output swing, trimmed | differential peak, at the lock point | 0.699 (ss_hot) | 0.783 | 0.871 (ff_cold) | V |
+| Supply current, trimmed | from vdd, enabled, at the lock point | 5.23 (ff_cold) | 6.93 | 9.59 (ss_hot) | mA |
+| Phase noise at 1 MHz offset, trimmed | estimate at the lock point, see below | -124.3 (ff_cold) | -122.2 | -119.5 (ss_hot) | dBc/Hz |
+| FM noise at 1 MHz, trimmed | estimate, gates and swing path together, part of the phase noise above | -132.9 (tt) | -132.9 | -130.7 (ff_cold) | dBc/Hz |
+| FM noise of the varactor gates | estimate, alone | -136.3 (ss_cold) | -133.8 | -131.2 (ff_hot) | dBc/Hz |
+| FM noise of the swing path | estimate, tail current's noise times the sensitivity | -165.2 (ff_hot) | -139.4 | -133.5 (ff_cold) | dBc/Hz |
+| Tail current noise at 1 MHz | .noise at the lock point's operating point | 0.074 (ff_cold) | 0.081 | 0.087 (ff_hot) | nA/rtHz |
+| Loaded tank Q, trimmed | at the oscillation frequency | 5.99 (ss_hot) | 9.26 | 14.9 (ff_cold) | |
+| Start-up time t90 | from en, band code 15, amplitude code 0, 1 mV imbalance | 7.2 (ff_cold) | 7.5 | 11.3 (ss_cold) | ns |
+| Tail current settling to 1 % | from tail_en, enable boost (`make tail-enable`) | 0.26 (tt) | 0.26 | 1.75 (ff_cold) | us |
+| Tail current settling to 1 % | from iref's arrival, enable high (`make iref-start`) | 60.2 (ff_cold) | 68.5 | 76.5 (ss_hot) | us |
+| Swing settling to 1 % | from en, trimmed (`make settle` at 1ea0687, ss_hot and ff_cold only) | 0.17 (ff_cold) | | 0.22 (ss_hot) | us |
+| Frequency settling to 1 % / 0.05 % | from en, trimmed (`make settle` at 1ea0687, ss_hot and ff_cold only) | 0.004 / 0.098 (ff_cold / ss_hot) | | 0.005 / 0.123 (ss_hot / ff_cold) | us |
+| Model frequency error | band codes 0, 7, 8, 15 against the transistors | 0.49 (ff_cold) | 0.89 | 1.26 (ss_cold) | % |
 | Core area | pair, bank and varactor pair, drawn | | 78,576 | | um^2 |
 
-At the specification's start-up condition, ss_cold, t90 is 14.4 ns. The crossing ff_hot_rc_high
+At the specification's start-up condition, ss_cold, t90 is 11.3 ns. The crossing ff_hot_rc_high
 (fast process, 1.98 V, 125 C, resistors and capacitors high), which sign-off keeps as a sixth
-corner, is the worst corner for a few rows: start-up 17.8 ns, Kvco 232 MHz/V, phase noise
--118.7 dBc/Hz and varactor FM noise -129.4 dBc/Hz.
+corner, is the worst corner for a few rows: Kvco 197 MHz/V, the lowest start-up swing (0.316 V
+at band code 15 and amplitude code 0, as at ss_hot) and its lock point at 1.02 V.
+
+A loop filter sees the local Kvco, not the mean. The tuning curve is a hump whose slope peaks
+near vtune 0.6 to 0.8 V, and the trimmed die locks anywhere from 0.64 to 0.99 V over the corners.
+The local slope over 0.5 to 1.3 V runs from 96 to 241 MHz/V at tt, a ratio of 2.5, and from 76 to 248 MHz/V over the five corners, with the largest ratio within one corner 3.2 at ff_hot (`make tune-sweep`), so a loop
+designed for the largest slope keeps its phase margin where the slope is smallest only if its
+bandwidth may fall by that ratio.
 
 The swing at tt falls from 0.860 V at -40 C to 0.710 V at 125 C (`make trim-temperature`),
 because the tail bias tracks the spiral's loss with 2.7e-3/K against the metal's 3.5e-3/K.
@@ -84,23 +99,36 @@ Their temperature coefficient follows the varactor's C-V, which keeps the curve 
 -40 to 125 C.
 
 Phase noise is an estimate, because ngspice has no periodic noise analysis and its devices
-are silent in a transient. The trim bench takes the noise of the balanced pair, tail and
-buffer from .noise at the operating point and forms Leeson's relation with the tank's loaded
-Q. It then adds the FM noise of the varactor gates. Each gate group's share of Kvco is measured
-by pushing and pulling its bias with a small bench current, and .noise gives the frequency
-noise of both groups' gate common modes weighted by those shares, with every bias source's
-noise (the string, its filters and the iref copies) included. At tt the Leeson part is
--122.6 dBc/Hz (noise factor 7.1) and the varactor FM part -131.2 dBc/Hz. At ss_hot, the worst
-of the five corners, they are -119.3 and -129.8 dBc/Hz, with a loaded Q of 5.9. The bench's
-own 10 kOhm vtune source resistor is made noiseless; in a system vtune comes from the loop
-filter, whose noise adds through Kvco.
+are silent in a transient. The trim bench judges the trimmed die at its lock point, the vtune at
+which it makes 2.4 GHz, since a loop holds it there. It takes the noise of the balanced pair,
+tail and buffer from .noise at that operating point and forms Leeson's relation with the tank's
+loaded Q. It then adds two FM terms in one .noise output, so that any correlation between them
+counts. The first is the varactor gates': each gate group's share of Kvco is measured by pushing
+and pulling its bias with a small bench current, and .noise weights both groups' gate common
+modes by those shares, with every bias source's noise included. The second is the swing path:
+at 1 MHz the AC-coupled gates hold their charge, so the tail current's noise moves the swing,
+the gates' average voltage and the frequency. Two runs that differ only in a bench current of
+1.5 % of the tail current, in both signs, give the sensitivity (-1.86 kHz/uA at tt, from -4.01
+at ff_cold to +0.09 at ff_hot), and .noise gives the tail current's noise. At tt the Leeson part
+is -122.6 dBc/Hz (noise factor 6.8) and the FM part -132.9 dBc/Hz. At ss_hot, the worst of the
+five corners, the estimate is -119.5 dBc/Hz with a loaded Q of 6.0. The bench's own 10 kOhm
+vtune source resistor is made noiseless; in a system vtune comes from the loop filter, whose
+noise adds through the local Kvco.
+
+One term is not in the estimate. The tail current's noise near twice the oscillation frequency
+is turned into phase noise by the switching pair, which the balanced operating point cannot
+show. With the tail current's noise near 2 f0 from .noise (0.034 nA per root hertz at tt),
+Rael and Abidi's relation, (4/9) R_p i^2 / 4kT, would add 8.3 to the noise factor of 6.8 at tt
+and 7.0 to 5.6 at ff_hot (`make noise-contributors`), about 3.5 dB on the Leeson part. The
+binding phase-noise row keeps about 14 dB of margin with it.
 
 ## Frequency per band code
 
 The table gives the model's frequency at the ends of the specified tuning range for every band
 code, with amplitude code 4, as minimum, typical (tt) and maximum over the five corners
-(`make model-sweep`, doc/runs/model_sweep.txt). The model is within 1.19 % of the
-transistors at band codes 0, 7, 8 and 15 at every corner (model_agreement). Adjacent codes
+(`make model-sweep`, doc/runs/model_sweep.txt, made at 38b9c95 before the tail's new gate
+filter and the doubled varactor feeds). The model is within 1.27 % of the transistors at band
+codes 0, 7, 8 and 15 at every corner (model_agreement at 1ea0687). Adjacent codes
 overlap at every corner, so the trimmed code always has a neighbour within reach of vtune.
 
 | Band code | f at vtune 0.3 V (GHz), min / tt / max | f at vtune 1.5 V (GHz), min / tt / max |
@@ -138,22 +166,30 @@ nittank/trim.py holds the procedure.
 4. At that band code, measure the differential output swing at amplitude codes 1 and 6.
 5. Call `trim.amplitude_code([(1, v1), (6, v6)])`. It fits the swing as linear in the code and
    returns the code nearest 0.78 V peak.
-6. Store both codes. They are then held over supply and temperature.
+6. If that amplitude code is not 4, measure the frequency at band codes 4 and 11 again with it
+   and call `trim.band_code` once more. The varactor's large-signal capacitance follows the
+   swing, so this gives the band code nearest 2.4 GHz at the codes the die will hold.
+7. Store both codes. They are then held over supply and temperature.
+
+`trim.trim_codes(measure)` runs steps 2 to 6 with a function that measures the die at a list of
+(band code, amplitude code) pairs.
 
 Both functions raise an error on equal codes, codes out of range, values that are not finite
 and positive, or a target that lies more than half a step outside the code range.
 
-On the extracted core at tt the nominal die takes band code 6 and amplitude code 3. Ten
-mismatch samples all take band code 6, with amplitude codes from 2 to 4, a trimmed swing of
-0.788 to 0.824 V and at least 100 MHz of reach below and 95 MHz above 2.4 GHz
-(`make trim-mismatch`). At the 20 crossings of process (tt, ss, ff, sf, fs), supply (1.62 and
-1.98 V) and temperature (-40 and 125 C), with res and cap on the supply's side, the trimmed die
-reaches at least 32.6 MHz below 2.4 GHz at vtune 0.3 V and 56.8 MHz above it at 1.5 V
-(`make crossings`). From -40 to 125 C at tt the trimmed frequency at vtune 0.9 V moves by 6 MHz
-(`make trim-temperature`). On the model, 100 dies with the spread of ten mismatch samples of the
-bank, varactor, gate biases and tail were trimmed at each corner's process (`make trim-yield`).
-Every die at every corner reaches 2.4 GHz inside vtune 0.3 to 1.5 V and inside 0.5 to 1.3 V,
-both on the model as it stands and re-centred on the trimmed transistor die.
+On the extracted core at tt the nominal die takes band code 6 and amplitude code 3. At the 20
+crossings of process (tt, ss, ff, sf, fs), supply (1.62 and 1.98 V) and temperature (-40 and
+125 C), with res and cap on the supply's side, the trimmed die reaches at least 64.7 MHz below
+2.4 GHz at vtune 0.3 V and 51.2 MHz above it at 1.5 V, and its FM noise at the lock point is at
+most -129.2 dBc/Hz (`make crossings`). The records below were made before the tail's new gate
+filter and the doubled varactor feeds (commit 38b9c95) and have not been run again: ten mismatch
+samples at tt all took band code 6, with amplitude codes from 2 to 4, a trimmed swing of 0.788 to
+0.824 V and at least 100 MHz of reach below and 95 MHz above 2.4 GHz (`make trim-mismatch`); from
+-40 to 125 C at tt the trimmed frequency at vtune 0.9 V moved by 6 MHz (`make trim-temperature`);
+and on the model, 100 dies with the spread of ten mismatch samples of the bank, varactor, gate
+biases and tail, trimmed at each corner's process, all reached 2.4 GHz inside vtune 0.3 to 1.5 V
+and inside 0.5 to 1.3 V, on the model as it stands and re-centred on the trimmed transistor die
+(`make trim-yield`, at 38b9c95).
 
 ![Swing over temperature with the trimmed codes](plots/swing_temperature.png)
 
@@ -161,12 +197,20 @@ both on the model as it stands and re-centred on the trimmed transistor die.
 
 From a rising en the tail turns on and the swing grows from the tank's imbalance. At the
 specification's start-up condition, ss_cold (-40 C, 1.62 V) with band code 15 and amplitude
-code 0, the swing reaches 90 % of its final value 14.4 ns after en rises from a 1 mV
-imbalance; of the five corners ss_hot is the slowest, with 16.5 ns. The final swing keeps
-settling slowly as the tail mirror's gate filter recovers from the enable edge: it is within
-1 % after 1.84 us at ss_hot and 1.54 us at ff_cold (`make settle`). The frequency is within
-1 % after 5 ns, and within 0.05 % after 73 ns at ss_hot and 1.01 us at ff_cold, as the varactor
-gates recharge through their bias resistors.
+code 0, the swing reaches 90 % of its final value 11.3 ns after en rises from a 1 mV imbalance,
+the slowest of the five corners. The final swing keeps settling slowly as the tail mirror's
+gate filter recovers from the enable edge. A switch bypasses that filter for a few microseconds
+after tail_en rises, so the tail current is within 1 % of its final value 0.26 to 1.75 us after
+tail_en (`make tail-enable`) and the trimmed die's swing within 1 % after 0.22 us at ss_hot and
+0.17 us at ff_cold (`make settle`, at 1ea0687, before the cascode reservoir grew). The frequency is
+within 1 % after 5 ns and within 0.05 % after 98 ns at ss_hot and 123 ns at ff_cold, and then
+drifts by 0.15 % over microseconds as the varactor gates recharge through their bias resistors.
+
+The bias runs whenever iref flows, and en only switches the tail's cascode gate and the buffer.
+Removing iref is the deep power-down. After iref arrives the tail current needs 60 to 77 us to
+settle within 1 % (`make iref-start`, enable high, amplitude code 0), because the tail mirror's
+gate filter has a corner near 13.6 kHz to keep the bias and DAC noise off the frequency. en
+should rise only after that.
 
 ![Start-up at ss_cold](plots/startup.png)
 
@@ -184,17 +228,21 @@ are schematics with estimated wire loads, and ctrl goes through the stock OpenRO
 
 Each figure names its run. The runs are of three kinds.
 
-- **Extracted core.** The signoff run of `make test` at commit 38b9c95 (2026-12-25, SIGNOFF PASS
+- **Extracted core.** The signoff run of `make test` at commit 46ec67a (2026-12-25, SIGNOFF PASS
   on both configurations; its tables are build/signoff/nittank/spec/table.md and values.csv)
   simulates the core from its layout, extracted by Magic for capacitance only, with each
   transistor's fingers merged. The spiral, tail, DAC, bias, buffer and ctrl are schematics with
   estimated wire loads (blocks/wires.spice), and the spiral is a lumped model fitted to 2.0 nH
-  and Q = 10 at 2.4 GHz. The records `make settle`, `make trim-mismatch`, `make trim-temperature`
-  and `make trim-supply` run the same circuit (doc/runs).
+  and Q = 10 at 2.4 GHz. The records `make crossings`, `make tune-sweep`, `make settle`,
+  `make stress`, `make noise-contributors`, `make iref-start` and `make vtune-load` were run on
+  the same design (doc/runs); `make trim-mismatch`, `make trim-temperature` and
+  `make trim-supply` were run at 38b9c95, before the tail's new gate filter and the doubled
+  varactor feeds.
 - **Model.** `make model-sweep` and `make trim-yield` run model/nittank.va, with its parameters
   taken at each corner from block simulations of the same extracted core and schematics
-  (doc/runs/model_sweep.txt and trim_yield.txt). The model follows the transistors' frequency
-  within 1.19 % at band codes 0, 7, 8 and 15. Its swing is only a guide.
+  (doc/runs/model_sweep.txt and trim_yield.txt, made at 38b9c95). The model follows the
+  transistors' frequency within 1.26 % at band codes 0, 7, 8 and 15 (1ea0687). Its swing is
+  only a guide.
 - **Layout.** DRC, LVS and area come from `signoff run signoff/core.toml` in the same `make test`.
 
 The plots are drawn by scripts/datasheet_plots.py (`make datasheet`) from doc/runs and from the
@@ -203,15 +251,12 @@ signoff run's start-up waveform at ss_cold. The layout picture comes from script
 ## Limits not met
 
 - **Frequency in the first 30 ns after enable.** The frequency that the steady-state benches
-  read between 20 and 30 ns is 0.151 % above its value at 3 us at ss_hot and 0.138 % at
-  ff_cold (`make settle`), against the 0.05 % that those windows are held to, because the
-  varactor gates recharge over microseconds. A PLL tracks it. It is listed in signoff/pending.
-- **Varactor oxide at vtune = vdd.** `make stress` reads 1.984 V from gate to well on the lower
-  varactor group at ff_cold with the trimmed codes and vtune at 1.98 V, over the 1.98 V that the
-  record holds the tank devices to. The gate is below the well there, so the oxide sees less
-  than that figure, but no run shows how much. With amplitude code 7 and band code 0 the same
-  device reads 2.380 V. It is listed in signoff/pending.
-- **Phase noise** is an estimate, as above, not a periodic noise analysis.
+  read between 20 and 30 ns is 0.150 % at ss_hot and 0.143 % at ff_cold above its value at 3 us
+  (`make settle`, at 1ea0687), against the
+  0.05 % that those windows are held to, because the varactor gates recharge over
+  microseconds. A PLL tracks it. It is listed in signoff/pending.
+- **Phase noise** is an estimate, as above, not a periodic noise analysis, and it leaves out the
+  tail's noise near 2 f0 that the switching pair converts.
 
 Every binding and stretch row of the specification's locked limits is met in the signoff run
 named above.

@@ -327,8 +327,135 @@ its gate bias is lowest there (0.55 V) and the gate swings about 0.45 V below it
 sits at 1.98 V. The record takes gate to well as the oxide voltage of a device whose source and
 drain are tied, which is right in accumulation. Here the gate is below the well, the surface is
 depleted, and part of the voltage drops across the depletion layer, so the oxide sees less than
-1.984 V. We did not run a device-level check of how much, so the figure stays in
-signoff/pending against the 1.98 V that the record holds the tank devices to. Raising vvar_low
-would cure it at the cost of the curve's low end; the other tank devices reach at most
-1.965 V (a bank switch, gate to drain).
+1.984 V. We did not run a device-level check of how much, so the figure stayed in
+signoff/pending against the 1.98 V that the record holds the tank devices to.
 
+The record now reads each varactor's oxide voltage from its gate charge over its oxide
+capacitance (BSIM4's qg, the kit's toxe and epsrox, W, L and m from the simulator's own
+vectors); ngspice's qg holds the channel's charge, so the overlap is judged apart, gate to
+source and drain. A scratch sweep of one 5/0.5 um unit at ff_cold with the well at 1.98 V agreed
+with gate to well less the flat band (+0.16 V) within 0.08 V in accumulation and read 0.478 V at
+-1.98 V in depletion, where most of the voltage drops in the silicon. With the lower tap now at
+25/44 the lower group sits lower still: `make stress` at 1ea0687 reads 2.047 V gate to well at
+ff_cold with vtune = vdd, and 0.487 V across the oxide. The largest judged oxide is then
+1.965 V, a bank switch from gate to drain, so the item left signoff/pending.
+
+
+## Phase noise judged where the die does not run
+The trim bench took the gate groups' shares, the FM term and Leeson's relation at vtune = vdd/2,
+while a loop holds the trimmed die wherever it makes 2.4 GHz, and the tuning curve is a hump.
+The bench now finds that lock point from its five tune points (a monotone cubic through them,
+since the curve bends between points 0.4 V apart), confirms it with one run within 2 MHz, and
+takes the local Kvco from runs 50 mV either side. Every noise figure, the swing and the supply
+current are read there. With the design as it stood the lock point was 0.78 V at tt with
+229.5 MHz/V and 0.63 V at ff_hot with 253.0 MHz/V, where the gates' FM term read
+-127.45 dBc/Hz against its -128 dBc/Hz budget (scratch trim benches at 6e61788).
+
+## Tail current noise through the swing
+The varactor gates are AC-coupled, and at 1 MHz their charge is fixed, so a change of swing
+moves their average voltage and the frequency with it. The trim bench measures that path by two
+runs from one operating point that differ only in a bench current of 1.5 % of the tail current,
+in both signs, beside the mirror's output; half their difference over the current is the
+sensitivity. At 6e61788 it read -3.54 kHz/uA at tt and +1.87 kHz/uA at ff_hot, and .noise gave
+0.69 and 0.79 nA per root hertz of tail current at 1 MHz, so the swing term was -115.3 dBc/Hz at
+tt, 15 dB over everything else in the FM budget. A .noise per-device summary at tt named the
+causes: the tail filter's 100 kOhm resistor (0.34 nA), the bias OTA's loads and input pair
+(0.49 nA together), which the filter's 230 kHz corner passed, the reference diode (0.21 nA) and
+the output device's own flicker noise (0.13 nA), which no filter reaches.
+
+Three design attempts followed, each judged with the trim bench at the lock point.
+- First, the tail alone (2111f6d). The filter became 400 kOhm into four 3.4 pF gate capacitors
+  and the output device's own gate, a corner near 13.6 kHz (an .ac of the tail alone, scratch),
+  and the mirror went to L = 2 um at the same W/L, in two output halves since the kit's models
+  bin a device only up to about 1 mm of width; the output's flicker noise falls as 1/L at a
+  fixed W/L. A 200 kOhm resistor separated the cascode diode from its reservoir (removed later, see
+  the enable boost below). The tail
+  current's noise at 1 MHz fell to 0.080 nA at tt and 0.084 nA at ff_hot, the swing term to
+  -138.3 and -139.8 dBc/Hz. The gates' own term was then the whole FM budget, -127.8 dBc/Hz at
+  ff_hot, still over, and the local Kvco at ff_hot read 249.4 MHz/V (scratch trim benches).
+  The sensitivity itself also moved, to -2.16 kHz/uA at tt; a scratch pair with 5 % of the tail
+  current gave -2.13, so the measurement is linear, and we did not isolate why the stiffer
+  mirror lowers it.
+- Second, the gate feeds (bf9c9b4). A per-device summary of the FM output put 95 % of its
+  power (93 %, at 153d0a1, tt, vdd/2) in the core's feed resistors, whose noise on the gate falls as 1/(C sqrt(R)) above
+  their pole, so both strings were doubled, to 2.53 and 4.78 MOhm a side, in the schematic and
+  the layout. The whole `signoff run signoff/nittank.toml` at 22b13b4 then met varactor_fm_noise
+  at every corner, worst -130.18 dBc/Hz at ff_hot, but missed the new fine_tune_kvco_lock at
+  ff_cold, 253.2 MHz/V against 250, where both gate groups' steps overlap near vtune 0.65 V.
+- Third, the lower group's bias tap (d018f2d). Moving it from 7/11 to 6/11 of the diffusion
+  string separates the steps and gave 246.2 MHz/V at ff_cold, but the mean Kvco over 0.5 to
+  1.3 V at fast-slow process, 1.98 V, 125 C fell to 139.4 MHz/V, under its 140 MHz/V floor, as
+  it did once before with the 48 and 24 unit varactor. At 13/22 the local Kvco read exactly
+  250.0 MHz/V. The string is now 44 equal segments with the tap at 25 of them, which gave
+  248.2 MHz/V at ff_cold and a mean of 146.5 MHz/V at that crossing (scratch trim benches).
+
+With all three, `make test` at d018f2d meets every row at every corner: the FM term is at most
+-130.1 dBc/Hz (ff_hot) and the local Kvco at most 248.2 MHz/V (ff_cold). `make crossings` meets
+the FM budget at all 20 crossings (at most -129.9 dBc/Hz, tt at 1.98 V and 125 C), but the local
+Kvco at the lock point read 256.3 MHz/V at slow-fast process, 1.98 V, -40 C, where the lock
+point again falls on the overlap of the two steps. With the tail of 46ec67a (below) the typical, fast and
+slow-fast dies at 1.98 V trim one amplitude code higher, their larger swing flattens the hump, and `make crossings`
+meets both budgets at all 20 crossings: the local Kvco at most 247.6 MHz/V (that crossing) and the
+FM term at most -129.2 dBc/Hz (fast process, 1.62 V, -40 C). Both margins are small; a third
+varactor group would flatten the hump further, at the cost of redrawing the core.
+
+`make noise-contributors` at 46ec67a puts 81 % of the FM term's power at tt in the core (the
+gate feed resistors), 14 % in the tail (its filter resistor and the output device's flicker
+noise) and 4 % in the bias. The tank's noise current at f0 comes 87 % from the core's pair and
+13 % from the spiral's loss. The same record gives the tail current's noise near 2 f0,
+0.034 nA per root hertz at tt; by Rael and Abidi's relation, (4/9) R_p i^2 / 4kT, the switching
+pair would turn it into 8.3 more on the noise factor of 6.8 at tt, about 3.5 dB on the Leeson
+part. The review's hand figure was about 1. The balanced operating point cannot carry it, so
+it is named in the datasheet and not added to the estimate; the binding row keeps about 14 dB
+of margin with it.
+
+The gate feeds' larger time constant (about 15 us, from 7.5 us) slows the gates' recharge
+after the swing builds, so the settle record was run again at 1ea0687: the frequency in the trim
+bench's window reads 0.150 % above its 3 us value at ss_hot and 0.143 % at ff_cold, about as
+before, and the item stays in signoff/pending. With the enable boost below, the swing from an
+enable step is within 1 % after 0.22 us at ss_hot and 0.17 us at ff_cold.
+
+## Tail current after enable with the slow gate filter
+The settle record on d018f2d showed the price of the tail's new filter: from an enable step the
+swing at 3 us read 0.876 V at ss_hot and 1.103 V at ff_cold, against 0.693 and 0.861 V with en
+high in the operating point, so for tens of microseconds after enable the die ran with up to
+28 % more swing, over the specification's 1.0 V at ff_cold. A deck of the bias, DAC and tail
+alone (benches/tail_enable.sp) found the cause. With en low the cascode is off and the output
+device sits in triode at Vds = 0; when the cascode turns on, the device moves into saturation
+and its channel charge lifts the mirror gate by 40 to 60 mV. The first circuit's 0.85 us filter
+returned it within 2.1 us; the 400 kOhm filter needed 35 us to reach 1 %.
+
+The tail now has an enable boost. A 1.9 pF MIM from tail_en, loaded by 0.85 pF, lifts the gate of
+a small switch across the filter resistor by about 0.7 vdd for a few microseconds, so the
+reference diode restores the mirror gate in a few hundred nanoseconds. The switch's gate rests
+at idac through 2 MOhm, so in steady operation it sits at Vgs = 0 and Vds = 0 and neither
+conducts nor adds noise. A first version returned the pulse to vss and was too weak at ss_cold
+(35 us); a second also bypassed a 200 kOhm filter on the cascode diode, but the pulse node's
+discharge through its resistor pushed 0.5 uA into that diode and held the cascode gate 19 mV
+high for 10 us at ff_cold, so the cascode filter was removed. The tail_enable deck now reads
+1 % settling 0.26 to 1.8 us after tail_en at the five corners. Without the cascode filter the
+tail current's noise at 1 MHz is 0.098 nA at tt and 0.108 nA at ss_cold instead of 0.080 and
+0.075, and the FM term's worst corner moves to ss_cold at -130.3 dBc/Hz (scratch trim benches at
+1ea0687). The crossings record at 1ea0687 then missed the FM budget at fast process, 1.62 V,
+-40 C (-127.03 dBc/Hz), where the swing path's sensitivity is large. The cascode diode's reservoir
+grew from 6.9 to 27 pF instead (46ec67a): on the diode's own 1/gm it puts a pole near 175 kHz in
+front of the cascode gate, and the same crossing read -129.19 dBc/Hz with 0.078 nA of tail current
+noise (scratch trim bench), while the tail still settles within 1 % 0.26 to 1.75 us after tail_en. The trapezoidal rule rings from sample to sample in the deck's ideal source current,
+so the deck integrates with Gear's method.
+
+## Tail current from iref's arrival
+The tail's gate filter now has a corner near 13.6 kHz, a time constant near 12 us, so a die woken from deep power-down
+(iref removed) takes longer to reach its tail current: `make iref-start` reads 68.5 us at tt
+and 60.2 to 76.5 us over the five corners from iref's arrival to a tail current within 1 % of
+its final value. en still switches the tail at
+the cascode gate in a few nanoseconds while the bias stays settled, so the start-up rows from
+enable hold (startup_time 13.7 ns at ss_cold, `make test` at d018f2d).
+
+## Merged fingers and mismatch in the core
+scripts/merge_fingers.py merges each extracted core transistor's fingers into one device with
+m=, which makes the long transients three times faster. The kit's mismatch term then draws once
+per merged device, so in a mismatch sample each merged device carries the spread of a single
+finger rather than the smaller spread of all its fingers together, larger by the square root of
+the finger count. For the core's own rows (band_monotonic_mismatch on the bank, and the trim's
+mismatch record) this overstates the spread, so it errs on the safe side. A block whose units
+must each keep their own draw, as the DAC will once it is drawn, must not be merged that way.
