@@ -228,16 +228,17 @@ are schematics with estimated wire loads, and ctrl goes through the stock OpenRO
 
 Each figure names its run. The runs are of three kinds.
 
-- **Extracted core.** The signoff run of `make test` at commit 46ec67a (2026-12-25, SIGNOFF PASS
+- **Extracted core.** The signoff run of `make test` at commit 46ec67a (2026-12-26, SIGNOFF PASS
   on both configurations; its tables are build/signoff/nittank/spec/table.md and values.csv)
   simulates the core from its layout, extracted by Magic for capacitance only, with each
   transistor's fingers merged. The spiral, tail, DAC, bias, buffer and ctrl are schematics with
   estimated wire loads (blocks/wires.spice), and the spiral is a lumped model fitted to 2.0 nH
-  and Q = 10 at 2.4 GHz. The records `make crossings`, `make tune-sweep`, `make settle`,
-  `make stress`, `make noise-contributors`, `make iref-start` and `make vtune-load` were run on
-  the same design (doc/runs); `make trim-mismatch`, `make trim-temperature` and
-  `make trim-supply` were run at 38b9c95, before the tail's new gate filter and the doubled
-  varactor feeds.
+  and Q = 10 at 2.4 GHz. The records `make crossings`, `make noise-contributors`,
+  `make startup-pair`, `make tail-enable` and `make iref-start` were run on the same design;
+  `make settle` and `make stress` at 1ea0687, which differs only in the tail's cascode reservoir;
+  `make tune-sweep`, `make vtune-load` and `make bias-step` at d018f2d, before the tail's enable
+  boost; and `make trim-mismatch`, `make trim-temperature` and `make trim-supply` at 38b9c95,
+  before the tail's new gate filter and the doubled varactor feeds (doc/runs).
 - **Model.** `make model-sweep` and `make trim-yield` run model/nittank.va, with its parameters
   taken at each corner from block simulations of the same extracted core and schematics
   (doc/runs/model_sweep.txt and trim_yield.txt, made at 38b9c95). The model follows the
