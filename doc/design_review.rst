@@ -318,8 +318,8 @@ drawing the current path.
      - Serious
      - The paired runs of R30 from one operating point, which share the gate charge and the
        drift.
-     - The trim bench's time at tt, run alone: 108 s before the lock point and 121 s after
-       (scratch ``signoff sim``), and the CI wall time in the README
+     - The trim bench's time at tt in single ``signoff sim`` runs: 108 s before the lock point
+       (153d0a1) and 121 s after (6e61788), and the CI wall time in the README
    * - R32
      - The model-moving fault (DAC bit 2 as two units) patches only blocks/dac.spice and goes
        dark once the DAC is drawn.
