@@ -197,7 +197,10 @@ plots from the recorded runs and the last signoff run (it needs matplotlib, from
 requirements-doc.txt).
 
 CI (.ci/run) installs what it needs, builds from source and runs `make test`; on a clean clone
-with an empty HOME it took 569 s of wall time on 8 cores at commit a854ce4.
+with an empty HOME it took 1,057 s of wall time on 8 cores at commit 5f0488a, while a recorded
+run of the crossings shared the machine for its first minutes. The trim bench, which now finds the
+lock point and the swing path's sensitivity, took 121 s at tt in a single `signoff sim` run against
+108 s before.
 
 Required tools: ngspice 45 with its d_cosim code model and Icarus Verilog (the logic
 bench), Icarus Verilog 13, OpenVAF, Yosys with read_slang, Magic with the SKY130 kit under
