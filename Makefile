@@ -11,7 +11,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # recorded runs; scripts/record.py names the benches and corners of each
 RECORDS := varactor-cv tune-sweep startup-pair bias-step stress settle block-crossings crossings trim-mismatch \
 	loaded-q trim-temperature trim-supply model-sweep trim-yield schematic-views iref-start tail-enable \
-	vtune-load vtune-load-schematic noise-contributors
+	vtune-load vtune-load-schematic noise-contributors lo-bands lo-sensitivity lo-toggle
 
 .PHONY: all setup build typical test pytest signoff pending records $(RECORDS) datasheet clean
 

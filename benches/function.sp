@@ -15,6 +15,8 @@ rtune tune vtune 10k
 * which takes over a microsecond to recover (doc/runs/settle.txt).
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vlo_en lo_en_drive 0 {vdd}
+rlo_en lo_en_drive lo_en 1k
 vband0 band0_drive 0 0
 rband0 band0_drive band0 1k
 vband1 band1_drive 0 0
@@ -30,7 +32,14 @@ ramp1 amp1_drive amp1 1k
 vamp2 amp2_drive 0 {vdd}
 ramp2 amp2_drive amp2 1k
 
-xdut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn nittank
+xdut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn
++ lo_en lo_ip lo_in lo_qp lo_qn nittank
+* LO pins, and the divider's stated imbalance: 1 uA holds lo_ip about 1 mV under lo_in
+clo_ip lo_ip 0 30f
+clo_in lo_in 0 30f
+clo_qp lo_qp 0 30f
+clo_qn lo_qn 0 30f
+ilo_imbalance lo_ip 0 1u
 
 * next stage
 cloadp outp 0 50f
@@ -43,6 +52,6 @@ cloadn outn 0 50f
 .control
 set wr_singlescale
 run
-wrdata function.txt v(outp)-v(outn) i(vsupply)
+wrdata function.txt v(outp)-v(outn) i(vsupply) v(lo_ip)-v(lo_in) v(lo_qp)-v(lo_qn)
 .endc
 .end

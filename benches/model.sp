@@ -13,6 +13,8 @@ rtune tune_drive vtune 10k
 * instead and the model's start-up kick starts it. Codes through 1 kOhm.
 ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_drive en 1k
+vlo_en lo_en_drive 0 {vdd}
+rlo_en lo_en_drive lo_en 1k
 vband0 band0_drive 0 {b0*vdd}
 rband0 band0_drive band0 1k
 vband1 band1_drive 0 {b1*vdd}
@@ -28,10 +30,14 @@ ramp1 amp1_drive amp1 1k
 vamp2 amp2_drive 0 {a2*vdd}
 ramp2 amp2_drive amp2 1k
 
-ndut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn nittank_model
+ndut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn lo_en lo_ip lo_in lo_qp lo_qn nittank_model
 .model nittank_model nittank
 cloadp outp 0 50f
 cloadn outn 0 50f
+clo_ip lo_ip 0 30f
+clo_in lo_in 0 30f
+clo_qp lo_qp 0 30f
+clo_qn lo_qn 0 30f
 
 .tran 4p 30n 0 4p
 
@@ -39,6 +45,6 @@ cloadn outn 0 50f
 pre_osdi ../build/model/nittank.osdi
 set wr_singlescale
 run
-wrdata model.txt v(outp)-v(outn)
+wrdata model.txt v(outp)-v(outn) v(lo_ip)-v(lo_in)
 .endc
 .end

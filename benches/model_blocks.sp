@@ -35,8 +35,9 @@ vamp2 amp2_drive 0 {a2*vdd}
 ramp2 amp2_drive amp2 1k
 
 * the macro's blocks but the spiral, with the tail current sensed into the pair
-xctrl en band0 band1 band2 band3 amp0 amp1 amp2 sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3
-+ dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 tail_en tail_enb vdd 0 ctrl
+vlo_en lo_en 0 {vdd}
+xctrl en band0 band1 band2 band3 amp0 amp1 amp2 lo_en sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3
++ dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 tail_en tail_enb lo_on lo_onb vdd 0 ctrl
 xbias vdd 0 iref vpb vnb icas vvar vvar_low vx vx bias
 xdac idac vpb dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 vdd 0 dac
 xtail tail_out idac icas tail_en tail_enb vdd 0 tail
@@ -47,11 +48,19 @@ xcore tp tn tail vtune vvar vvar_low sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 vdd 0 c
 vbuffer_on buffer_on 0 {vdd}
 vbuffer_supply vdd_buffer 0 {vdd}
 xbuffer tp tn outp outn vnb buffer_on vdd_buffer 0 buffer
+* the divider on its own supply too, loading the followers as in the macro
+vdivider_supply vdd_divider 0 {vdd}
+xdivider outp outn lo_ip lo_in lo_qp lo_qn vnb lo_on lo_onb vdd_divider 0 divider
+clo_ip lo_ip 0 30f
+clo_in lo_in 0 30f
+clo_qp lo_qp 0 30f
+clo_qn lo_qn 0 30f
 xwtail tail idac icas 0 wires_tail
 xwdac vpb 0 wires_dac
 xwbias vnb vvar vvar_low vx 0 wires_bias
 xwbuffer tp tn outp outn 0 wires_buffer
-xwctrl sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 tail_en tail_enb 0 wires_ctrl
+xwdivider outp outn lo_ip lo_in lo_qp lo_qn 0 wires_divider
+xwctrl sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 tail_en tail_enb lo_on lo_onb 0 wires_ctrl
 cloadp outp 0 50f
 cloadn outn 0 50f
 
@@ -113,11 +122,12 @@ foreach code 0 1 2 4
   let itail = -i(vsense)
   let isupply = -i(vsupply)
   let ibuffer = -i(vbuffer_supply)
+  let idivider = -i(vdivider_supply)
   let viref = v(iref)
   let vout = v(outp)
   let vgate = v(vvar)
   let vgate_low = v(vvar_low)
-  wrdata model_tail.txt itail isupply ibuffer viref vout vgate vgate_low
+  wrdata model_tail.txt itail isupply ibuffer viref vout vgate vgate_low idivider
 end
 
 * the pair in oscillation: core current under a sine of two swings, pair on and off, band code 0

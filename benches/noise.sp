@@ -18,6 +18,8 @@ vtune tune_drive 0 {tune} ac 1
 rtune tune_drive vtune 10k noisy=0
 ven en_drive 0 {enable*vdd}
 ren en_drive en 1k noisy=0
+vlo_en lo_en_drive 0 {vdd}
+rlo_en lo_en_drive lo_en 1k noisy=0
 vband0 band0 0 {b0*vdd}
 vband1 band1 0 {b1*vdd}
 vband2 band2 0 {b2*vdd}
@@ -26,7 +28,14 @@ vamp0 amp0 0 {a0*vdd}
 vamp1 amp1 0 {a1*vdd}
 vamp2 amp2 0 {a2*vdd}
 
-xdut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn nittank
+xdut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn
++ lo_en lo_ip lo_in lo_qp lo_qn nittank
+* LO pins, and the divider's stated imbalance: 1 uA holds lo_ip about 1 mV under lo_in
+clo_ip lo_ip 0 30f
+clo_in lo_in 0 30f
+clo_qp lo_qp 0 30f
+clo_qn lo_qn 0 30f
+ilo_imbalance lo_ip 0 1u
 cloadp outp 0 50f
 cloadn outn 0 50f
 

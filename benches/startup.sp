@@ -15,6 +15,8 @@ rtune tune vtune 10k
 * enable at 1 ns; band code 15 and amplitude code 0 through 1 kOhm
 ven en_drive 0 pwl(0 0 1n 0 1.1n {vdd})
 ren en_drive en 1k
+vlo_en lo_en_drive 0 {vdd}
+rlo_en lo_en_drive lo_en 1k
 vhigh high 0 {vdd}
 vlow low 0 0
 rband0 high band0 1k
@@ -25,7 +27,14 @@ ramp0 low amp0 1k
 ramp1 low amp1 1k
 ramp2 low amp2 1k
 
-xdut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn nittank
+xdut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn
++ lo_en lo_ip lo_in lo_qp lo_qn nittank
+* LO pins, and the divider's stated imbalance: 1 uA holds lo_ip about 1 mV under lo_in
+clo_ip lo_ip 0 30f
+clo_in lo_in 0 30f
+clo_qp lo_qp 0 30f
+clo_qn lo_qn 0 30f
+ilo_imbalance lo_ip 0 1u
 cloadp outp 0 50f
 cloadn outn 0 50f
 

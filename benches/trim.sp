@@ -13,6 +13,8 @@ rtune tune_drive vtune 10k
 * enable high in the operating point, as in the function bench; codes through 1 kOhm
 ven en_drive 0 {vdd}
 ren en_drive en 1k
+vlo_en lo_en_drive 0 {vdd}
+rlo_en lo_en_drive lo_en 1k
 vband0 band0_drive 0 {b0*vdd}
 rband0 band0_drive band0 1k
 vband1 band1_drive 0 {b1*vdd}
@@ -28,18 +30,25 @@ ramp1 amp1_drive amp1 1k
 vamp2 amp2_drive 0 {a2*vdd}
 ramp2 amp2_drive amp2 1k
 
-xdut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn nittank
+xdut vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn
++ lo_en lo_ip lo_in lo_qp lo_qn nittank
+* LO pins, and the divider's stated imbalance: 1 uA holds lo_ip about 1 mV under lo_in
+clo_ip lo_ip 0 30f
+clo_in lo_in 0 30f
+clo_qp lo_qp 0 30f
+clo_qn lo_qn 0 30f
+ilo_imbalance lo_ip 0 1u
 cloadp outp 0 50f
 cloadn outn 0 50f
 
 * A 20 mV kick on the tank speeds settling.
 .ic v(xdut.tp)={vdd+0.01} v(xdut.tn)={vdd-0.01}
-.save v(outp) v(outn) v(xdut.tp) v(xdut.tn) i(vsupply)
+.save v(outp) v(outn) v(xdut.tp) v(xdut.tn) i(vsupply) v(lo_ip) v(lo_in)
 .tran 4p 30n 0 4p
 
 .control
 set wr_singlescale
 run
-wrdata trim.txt v(outp)-v(outn) i(vsupply) v(xdut.tp)-v(xdut.tn)
+wrdata trim.txt v(outp)-v(outn) i(vsupply) v(xdut.tp)-v(xdut.tn) v(lo_ip)-v(lo_in)
 .endc
 .end

@@ -35,7 +35,7 @@ coutn outn vss 15f
 .ends wires_buffer
 
 * control drives to the bank and DAC switches
-.subckt wires_ctrl sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 tail_en tail_enb vss
+.subckt wires_ctrl sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3 tail_en tail_enb lo_on lo_onb vss
 csw0 sw0 vss 10f
 csw1 sw1 vss 10f
 csw2 sw2 vss 10f
@@ -46,4 +46,16 @@ cswb2 swb2 vss 10f
 cswb3 swb3 vss 10f
 cen tail_en vss 20f
 cenb tail_enb vss 20f
+clo_on lo_on vss 20f
+clo_onb lo_onb vss 20f
 .ends wires_ctrl
+
+* clock taps beside the followers, and the LO outputs to the macro's edge
+.subckt wires_divider clkp clkn lo_ip lo_in lo_qp lo_qn vss
+cclkp clkp vss 5f
+cclkn clkn vss 5f
+clo_ip lo_ip vss 10f
+clo_in lo_in vss 10f
+clo_qp lo_qp vss 10f
+clo_qn lo_qn vss 10f
+.ends wires_divider

@@ -2,17 +2,23 @@
 // The tank is the spiral (coupled halves with series loss, own capacitance and a lossy
 // substrate branch) across the core's capacitance and loss set by the band code and two groups
 // of AC-coupled varactors on vtune, fed by a cross-coupled pair whose differential current is
-// the tail current limited by tanh.
+// the tail current limited by tanh. The quadrature divider is two latches on the followers' outputs,
+// each a differential output node whose current follows its input while the clock is on its side and
+// its own output, through the cross-coupled pair, while it is not.
 // Parameters default to what the model bench's block simulations give at the typical corner,
 // on the schematic core; the model bench and the records set them from block simulations at
 // each corner.
 `include "constants.vams"
 `include "disciplines.vams"
 
-module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn);
+module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn,
+               lo_en, lo_ip, lo_in, lo_qp, lo_qn);
     inout vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn;
+    inout lo_en, lo_ip, lo_in, lo_qp, lo_qn;
     electrical vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2, vtune, outp, outn;
+    electrical lo_en, lo_ip, lo_in, lo_qp, lo_qn;
     electrical tp, tn, gate_p, gate_n, gate_low_p, gate_low_n, tail_on, current_p, current_n, substrate;
+    electrical lo_on, master, slave;
 
     // spiral
     parameter real l_tank = 1.962e-09 from (0:inf);
@@ -84,11 +90,25 @@ module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2,
     parameter real i_buffer = 0.001933 from [0:inf);
     parameter real i_bias = 0.0003144 from [0:inf);
 
+    // divider, from the quadrature bench at the typical corner: each latch's tail current into
+    // r_lo a side on c_lo, the pairs' tanh width v_lo, the clock's switching width v_clock, the
+    // bias branches' current, the pins' source resistance and the start kick
+    parameter real i_lo = 0.00068 from (0:inf);
+    parameter real r_lo = 970 from (0:inf);
+    parameter real c_lo = 7e-14 from (0:inf);
+    parameter real v_lo = 0.1 from (0:inf);
+    parameter real v_clock = 0.05 from (0:inf);
+    parameter real i_lo_bias = 0.0002 from [0:inf);
+    parameter real r_lo_out = 50 from (0:inf);
+    parameter real t_lo_enable = 2e-9 from (0:inf);
+    parameter real q_lo_kick = 1e-15;
+
     // logic levels
     parameter real v_logic_width = 0.05 from (0:inf);
 
     real vhalf, b0, b1, b2, b3, a0, a1, a2, enable, code_cap, code_loss, c_fixed, g_total;
     real tail_current, v_diff, output_common, l_half;
+    real clock_weight, lo_common;
 
     analog function real level;
         input v, threshold, width;
@@ -115,6 +135,10 @@ module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2,
         a1 = level(V(amp1, vss), vhalf, v_logic_width);
         a2 = level(V(amp2, vss), vhalf, v_logic_width);
         enable = level(V(en, vss), vhalf, v_logic_width);
+
+        // divider bias, on with en and lo_en, first order
+        I(lo_on, vss) <+ (V(lo_on, vss) - enable * level(V(lo_en, vss), vhalf, v_logic_width)) / 1e3;
+        I(lo_on, vss) <+ t_lo_enable / 1e3 * ddt(V(lo_on, vss));
 
         // tail turn-on, first order
         I(tail_on, vss) <+ (V(tail_on, vss) - enable) / 1e3;
@@ -175,8 +199,28 @@ module nittank(vdd, vss, iref, en, band0, band1, band2, band3, amp0, amp1, amp2,
         // tank as the tail turns on stands in for them, so a model run needs no initial condition.
         I(tp, tn) <+ q_kick * ddt(V(tail_on, vss));
 
+        // divider: the master follows the inverted slave while outp is above outn, the slave follows
+        // the master while it is below, so Q trails I by a quarter of the LO period
+        clock_weight = 0.5 * (1 + tanh(V(outp, outn) / v_clock));
+        I(master, vss) <+ c_lo * ddt(V(master, vss)) + V(master, vss) / r_lo
+                          - V(lo_on, vss) * i_lo * (clock_weight * tanh(-V(slave, vss) / v_lo)
+                                                    + (1 - clock_weight) * tanh(V(master, vss) / v_lo));
+        I(slave, vss) <+ c_lo * ddt(V(slave, vss)) + V(slave, vss) / r_lo
+                         - V(lo_on, vss) * i_lo * ((1 - clock_weight) * tanh(V(master, vss) / v_lo)
+                                                   + clock_weight * tanh(V(slave, vss) / v_lo));
+
+        // The real latches start from mismatch; a kick on the master as the bias turns on stands in.
+        I(master, vss) <+ -q_lo_kick * ddt(V(lo_on, vss));
+
+        // LO pins: each side falls from vdd by its share of the latch's current through r_lo
+        lo_common = V(vdd, vss) - V(lo_on, vss) * i_lo * r_lo / 2;
+        I(lo_ip, vss) <+ (V(lo_ip, vss) - lo_common - V(master, vss) / 2) / r_lo_out;
+        I(lo_in, vss) <+ (V(lo_in, vss) - lo_common + V(master, vss) / 2) / r_lo_out;
+        I(lo_qp, vss) <+ (V(lo_qp, vss) - lo_common - V(slave, vss) / 2) / r_lo_out;
+        I(lo_qn, vss) <+ (V(lo_qn, vss) - lo_common + V(slave, vss) / 2) / r_lo_out;
+
         // supply and reference
-        I(vdd, vss) <+ tail_current + i_buffer * V(tail_on, vss) + i_bias;
+        I(vdd, vss) <+ tail_current + i_buffer * V(tail_on, vss) + i_bias + V(lo_on, vss) * (2 * i_lo + i_lo_bias);
         I(iref, vss) <+ V(iref, vss) / r_iref;
 
         // followers

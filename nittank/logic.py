@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import post, sim, waves
+from . import post, quadrature, sim, waves
 from .model import OSDI
 
 ROOT = sim.ROOT
@@ -18,6 +18,8 @@ UNKNOWN_OUTPUTS = re.compile(r"^unknown_outputs = (\d+)$", re.M)
 STARTUP_LIMIT = 200e-9
 DEAD_SWING = 0.05
 SETTLE = 10e-9
+# Q's lag on I, from 90 degrees
+LO_PHASE_TOLERANCE_DEG = 2
 
 
 class LogicError(RuntimeError):
@@ -62,32 +64,56 @@ def reset_test(folder):
 class Segment:
     """One step of the stimulus: codes held for a time, judged over the last SETTLE seconds."""
 
-    def __init__(self, kind, length, en, band, amp):
-        self.kind, self.length, self.en, self.band, self.amp = kind, length, en, band, amp
+    def __init__(self, kind, length, en, band, amp, lo_en=1):
+        self.kind, self.length, self.en, self.band, self.amp, self.lo_en = kind, length, en, band, amp, lo_en
 
     @property
     def stimulus(self):
-        return self.amp << 5 | self.band << 1 | self.en
+        return self.lo_en << 8 | self.amp << 5 | self.band << 1 | self.en
+
+    @property
+    def lo_on(self):
+        return self.en & self.lo_en
 
     @property
     def drive(self):
-        """ctrl's drives as the deck's word: sw, swb, dac_on, dac_onb, tail_en, tail_enb from bit 0 up."""
+        """ctrl's drives as the deck's word: sw, swb, dac_on, dac_onb, tail_en, tail_enb, lo_on, lo_onb
+        from bit 0 up."""
         return (self.band | (~self.band & 0xF) << 4 | self.amp << 8 | (~self.amp & 0x7) << 11
-                | self.en << 14 | (1 - self.en) << 15)
+                | self.en << 14 | (1 - self.en) << 15 | self.lo_on << 16 | (1 - self.lo_on) << 17)
 
 
 def sequence():
-    steps = [Segment("off", 30e-9, 0, 8, 4), Segment("start", 60e-9, 1, 8, 4)]
+    steps = [Segment("off", 30e-9, 0, 8, 4, lo_en=0), Segment("start", 60e-9, 1, 8, 4)]
     steps += [Segment("band", 20e-9, 1, band, 4) for band in range(16)]
     steps += [Segment("amp", 30e-9, 1, 8, amp) for amp in range(8)]
+    steps += [Segment("lo_off", 30e-9, 1, 8, 4, lo_en=0), Segment("lo_on", 30e-9, 1, 8, 4)]
     steps += [Segment("off", 40e-9, 0, 8, 4)]
     return steps
+
+
+def lo_errors(index, step, time, vdiff, in_phase, quadrature_phase, window):
+    """No LO unless en and lo_en are both high; then I and Q at half the oscillator's frequency, Q a
+    quarter period behind I."""
+    swings = (waves.swing(time, in_phase, *window), waves.swing(time, quadrature_phase, *window))
+    if not step.lo_on:
+        if max(swings) > DEAD_SWING:
+            return [f"step {index}: LO swings {max(swings):.3f} V with en={step.en} and lo_en={step.lo_en}"]
+        return []
+    try:
+        frequency, _ = waves.live_frequency(time, vdiff, *window)
+        found = quadrature.figures(time, vdiff, in_phase, quadrature_phase, frequency, *window)
+    except waves.WaveError as error:
+        return [f"step {index}: no LO with en and lo_en high ({error})"]
+    if abs(found["phase_error_deg"]) > LO_PHASE_TOLERANCE_DEG:
+        return [f"step {index}: Q trails I by {90 + found['phase_error_deg']:.2f} degrees, not 90"]
+    return []
 
 
 def vector_file(steps):
     lines, time = [], 0.0
     for step in steps:
-        bits = " ".join(f"{(step.stimulus >> bit) & 1}s" for bit in range(7, -1, -1))
+        bits = " ".join(f"{(step.stimulus >> bit) & 1}s" for bit in range(8, -1, -1))
         lines.append(f"{time:.4e} {bits}")
         time += step.length
     return "\n".join(lines) + "\n", time
@@ -107,8 +133,8 @@ def cosim_bench(folder):
     log = sim.run(deck, "logic", folder)
     if "mismatched" in log or "Unable to open" in log:
         raise LogicError("d_cosim did not connect ctrl's vectors; see logic.log")
-    time, values = post.transient(folder / "logic.txt", 3)
-    vdiff, word = values.T
+    time, values = post.transient(folder / "logic.txt", 5)
+    vdiff, word, in_phase, quadrature_phase = values.T
 
     errors, figures, start, previous = [], {}, 0.0, None
     for index, step in enumerate(steps):
@@ -119,6 +145,7 @@ def cosim_bench(folder):
         if len(words) != 1 or int(words[0]) != step.drive:
             errors.append(f"step {index}: drives read {words.astype(int).tolist()}, expected {step.drive}")
         amplitude = waves.swing(time, vdiff, *window)
+        errors += lo_errors(index, step, time, vdiff, in_phase, quadrature_phase, window)
 
         if step.kind == "off" and amplitude > DEAD_SWING:
             errors.append(f"step {index}: swing {amplitude:.3f} V with en low")

@@ -10,11 +10,14 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import post, sim, trim, trimbench, waves
+from . import post, quadrature, sim, trim, trimbench, waves
 
 ROOT = sim.ROOT
 OSDI = ROOT / "build" / "model" / "nittank.osdi"
 BAND_CODES = (0, 7, 8, 15)
+LO_BAND_CODES = (0, 15)
+# the divider's bias branches, 50 + 50 + 100 uA (blocks/divider.spice); the rest is the two latches' tails
+LO_BIAS_CURRENT = 200e-6
 AMPLITUDE_CODE = 4
 # the pair's describing function: the trimmed frequency and about the trimmed tank swing
 PAIR_FREQUENCY = 2.4e9
@@ -253,7 +256,7 @@ def block_parameters(header_text, netlist, folder, vdd):
             "model_blocks", folder)
     core = post.read_table(Path(folder) / "model_core.txt", 4)
     tune = post.read_table(Path(folder) / "model_tune.txt", 5)
-    tail = post.read_table(Path(folder) / "model_tail.txt", 8)
+    tail = post.read_table(Path(folder) / "model_tail.txt", 9)
     if len(core) != 10 or len(tail) != 4 or len(tune) != len(tunes.split()):
         raise ModelError(f"model_blocks wrote {len(core)} core, {len(tune)} tune and {len(tail)} tail rows")
 
@@ -261,7 +264,7 @@ def block_parameters(header_text, netlist, folder, vdd):
     # triode for most of the cycle (doc/design_notes.md).
     on, off = core[:5], core[5:]
     capacitance, loss = off[:, 1], off[:, 2]
-    itail, isupply, ibuffer, viref, vout, vgate, vgate_low = tail[:, 1:].T
+    itail, isupply, ibuffer, viref, vout, vgate, vgate_low, idivider = tail[:, 1:].T
     rest, couple, couple_low, varactor, varactor_low = varactor_split(tune[:, 2], tune[:, 3], tune[:, 4])
     shape, share = varactor_fit(vgate[0] - tune[:, 1], varactor, vgate_low[0] - tune[:, 1], varactor_low)
     code4_tail = itail[3]
@@ -285,6 +288,7 @@ def block_parameters(header_text, netlist, folder, vdd):
         "buffer_shift": vdd - vout[0],
         "i_buffer": ibuffer[0],
         "i_bias": isupply[0],
+        "i_lo": (idivider[0] - LO_BIAS_CURRENT) / 2,
     }
     for bit in range(4):
         parameters[f"c_bit{bit}"] = capacitance[bit + 1] - capacitance[0]
@@ -307,6 +311,12 @@ def model_card(parameters):
 def model_frequency(parameters, folder, band, amp, tune, vdd, name):
     """One transient of the model in the trim bench's circuit: frequency and swing, the frequency only
     when the output swings at least 0.3 V. The model needs none of the kit's device models."""
+    time, output, _ = model_run(parameters, folder, band, amp, tune, vdd, name)
+    return waves.live_frequency(time, output, *WINDOW)
+
+
+def model_run(parameters, folder, band, amp, tune, vdd, name):
+    """The model's output and LO (I) waveforms in the trim bench's circuit."""
     text = sim.filled("model.sp", [
         (".param vdd=1.8", f".param vdd={vdd:g}"),
         (".param b0=0 b1=0 b2=0 b3=1 a0=0 a1=0 a2=1 tune=0.9", f".param {trimbench.parameters(band, amp, tune)}"),
@@ -315,8 +325,8 @@ def model_frequency(parameters, folder, band, amp, tune, vdd, name):
         ("wrdata model.txt", f"wrdata {name}.txt"),
     ])
     sim.run(text, name, folder)
-    time, values = post.transient(Path(folder) / f"{name}.txt", 2)
-    return waves.live_frequency(time, values[:, 0], *WINDOW)
+    time, values = post.transient(Path(folder) / f"{name}.txt", 3)
+    return time, values[:, 0], values[:, 1]
 
 
 def corner_parameters(header_text, netlist, folder, vdd):
@@ -491,7 +501,8 @@ def agreement():
         print(f"# {name} = {value:.6g}")
 
     points = {f"f_code{code}": (code, AMPLITUDE_CODE, vdd / 2) for code in BAND_CODES}
-    transistors = {name: found["frequency"] for name, found in trimbench.run_all(points, at_corner, netlist, folder).items()}
+    found = trimbench.run_all(points, at_corner, netlist, folder)
+    transistors = {name: run["frequency"] for name, run in found.items()}
     model = {name: model_frequency(parameters, folder, *point, vdd, f"model_{name}") for name, point in points.items()}
 
     errors = []
@@ -504,6 +515,19 @@ def agreement():
         print(f"{name}_model_swing_pk_v = {swing:.4g}")
         print(f"{name}_error_pct = {error:.4g}")
     print(f"freq_error_pct = {max(errors):.4g}")
+
+    # the LO at both ends of the band, from the same runs
+    lo_errors = []
+    for code in LO_BAND_CODES:
+        name = f"f_code{code}"
+        time, values = post.transient(Path(folder) / f"model_{name}.txt", 3)
+        model_lo = quadrature.output_frequency(time, values[:, 1], *WINDOW)
+        transistor_lo = found[name]["lo_frequency"]
+        error = abs(model_lo - transistor_lo) / transistor_lo * 100
+        lo_errors.append(error)
+        print(f"f_lo_code{code}_transistors_ghz = {transistor_lo / 1e9:.6g}")
+        print(f"f_lo_code{code}_model_ghz = {model_lo / 1e9:.6g}")
+    print(f"lo_freq_error_pct = {max(lo_errors):.4g}")
     return 0
 
 

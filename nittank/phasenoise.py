@@ -53,6 +53,7 @@ def resonance(frequency, impedance):
 
 def flatten_top(deck_text, top_text):
     """Put the body of subcircuit nittank in place of the instance xdut, so its inner nodes are the deck's."""
+    deck_text, top_text = (re.sub(r"\n\+", " ", text) for text in (deck_text, top_text))
     found = re.search(r"(?ms)^\.subckt nittank ([^\n]*)\n(.*?)^\.ends nittank", top_text)
     instance = re.search(r"(?m)^xdut ([^\n]*) nittank$", deck_text)
     if not found or not instance:
@@ -61,7 +62,7 @@ def flatten_top(deck_text, top_text):
     if len(ports) != len(nodes):
         raise NoiseError("xdut and nittank have different port counts")
     mapping = dict(zip(ports, nodes))
-    body = found[2].replace("\n+", " ")
+    body = found[2]
     lines = []
     for line in body.split("\n"):
         words = line.split()

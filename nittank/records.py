@@ -185,7 +185,7 @@ def stress_run(name, header_text, netlist, folder, found, band, amp, tune):
 
 def stress(header, netlist, folder, vdd):
     library = subcircuits(netlist.read_text() + "\n" + sim.upper_levels())
-    deck_nodes = "vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn".split()
+    deck_nodes = "vdd 0 iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn lo_en lo_ip lo_in lo_qp lo_qn".split()
     every = list(devices(library, "nittank", deck_nodes, "xdut"))
     # ngspice cannot save the standard cells' inner nodes (a_27_47#); those gates run between the rails
     found = [device for device in every if not any("#" in node for node in device[2])]

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import lock, phasenoise, post, sim, trim, waves
+from . import lock, phasenoise, post, quadrature, sim, trim, waves
 
 TRIM_TEMPERATURE = 27
 TRIM_VDD = 1.8
@@ -39,14 +39,15 @@ def measure(name, header_text, netlist, folder, band, amp, tune):
     """One transient of the whole circuit; frequency only when the output swings at least 0.3 V."""
     text = deck(header_text, netlist, band, amp, tune, [(r"^wrdata trim\.txt", f"wrdata {name}.txt")])
     sim.run(text, name, folder)
-    time, values = post.transient(folder / f"{name}.txt", 4)
-    output, supply, tank = values.T
+    time, values = post.transient(folder / f"{name}.txt", 5)
+    output, supply, tank, in_phase = values.T
     frequency, swing = waves.live_frequency(time, output, *WINDOW)
     return {
         "frequency": frequency,
         "swing": swing,
         "tank_swing": waves.swing(time, tank, *WINDOW),
         "supply_current": -waves.mean_over_cycles(time, supply, output, *WINDOW),
+        "lo_frequency": quadrature.output_frequency(time, in_phase, *WINDOW),
     }
 
 

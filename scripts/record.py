@@ -35,6 +35,9 @@ RECORDS = {
     "model-sweep": ("model_sweep", ["model_sweep"], CORNERS, ("sweep:",)),
     "trim-yield": ("trim_yield", ["trim_yield"], CORNERS, ("recentre:", "spread:", "die:")),
     "schematic-views": ("schematic_views", ["trim", "model"], ["tt"], ()),
+    "lo-bands": ("lo_bands", ["lo_bands"], CORNERS, ("lo_band:",)),
+    "lo-sensitivity": ("lo_sensitivity", ["lo_sensitivity"], ["tt", "ss_cold", "ff_hot"], ("sensitivity:",)),
+    "lo-toggle": ("lo_toggle", ["lo_toggle"], ["tt", "ss_cold", "ff_hot"], ("toggle:",)),
 }
 
 

@@ -140,11 +140,11 @@ def test_mismatch_header_sets_switch_and_seed():
 
 def test_logic_words_follow_the_cosim_wrapper():
     step = logic.Segment("band", 20e-9, 1, 0b1010, 0b011)
-    assert step.stimulus == 0b011_1010_1
-    assert step.drive == 0b01_100_011_0101_1010
+    assert step.stimulus == 0b1_011_1010_1
+    assert step.drive == 0b01_01_100_011_0101_1010
     text, stop = logic.vector_file([step, logic.Segment("off", 10e-9, 0, 0, 0)])
     first, second = text.splitlines()
-    assert first.split()[1:] == ["0s", "1s", "1s", "1s", "0s", "1s", "0s", "1s"]
+    assert first.split()[1:] == ["1s", "0s", "1s", "1s", "1s", "0s", "1s", "0s", "1s"]
     assert second.split()[0] == "2.0000e-08"
     assert stop == pytest.approx(30e-9)
 
@@ -188,3 +188,9 @@ def test_die_offsets_refuse_too_few_or_garbled_samples():
         model.die_offsets([[1.0, 2.0]], 10, 1)
     with pytest.raises(model.ModelError):
         model.die_offsets([[1.0, 2.0], [float("nan"), 1.0]], 10, 1)
+
+
+def test_lo_on_needs_en_and_lo_en():
+    assert [logic.Segment("lo", 1e-9, en, 0, 0, lo_en).lo_on for en, lo_en in ((0, 0), (0, 1), (1, 0), (1, 1))] == [0, 0, 0, 1]
+    assert logic.Segment("lo", 1e-9, 1, 0, 0, 0).drive >> 16 == 0b10
+    assert logic.Segment("lo", 1e-9, 0, 0, 0, 1).drive >> 16 == 0b10
