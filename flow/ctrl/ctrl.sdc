@@ -31,6 +31,8 @@ set_load 0.009 [get_ports {dac_on[1] dac_onb[1]}]    ;# 4 um pfet, 5 fF
 set_load 0.014 [get_ports {dac_on[2] dac_onb[2]}]    ;# 8 um pfet, 5 fF
 set_load 0.130 [get_ports tail_en]       ;# buffer sinks 2 x 40 um and tail 4 um nfet, 20 fF wire
 set_load 0.030 [get_ports tail_enb]      ;# tail 8 um pfet and 1 um nfet, 20 fF wire
+set_load 0.024 [get_ports lo_on]         ;# divider 2 um nfet and 1 um pfet, 20 fF wire
+set_load 0.023 [get_ports lo_onb]        ;# divider two 1 um nfets, 20 fF wire
 
 # No max transition beyond Liberty's: no hd cell brings sw[3]'s 1.27 pF under 2 ns at the slow
 # corner, and a bank switch's gate only has to settle within the period.
