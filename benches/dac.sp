@@ -21,8 +21,8 @@ ramp1 amp1_drive amp1 1k
 vamp2 amp2_drive 0 {a2*vdd}
 ramp2 amp2_drive amp2 1k
 
-xctrl en 0 0 0 0 amp0 amp1 amp2 sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3
-+ dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 tail_en tail_enb vdd 0 ctrl
+xctrl en 0 0 0 0 amp0 amp1 amp2 0 sw0 sw1 sw2 sw3 swb0 swb1 swb2 swb3
++ dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 tail_en tail_enb lo_on lo_onb vdd 0 ctrl
 xbias vdd 0 iref vpb vnb icas vvar vvar_low vx vx bias
 xdac idac vpb dac_on0 dac_on1 dac_on2 dac_onb0 dac_onb1 dac_onb2 vdd 0 dac
 xtail tail idac icas tail_en tail_enb vdd 0 tail

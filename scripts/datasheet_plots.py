@@ -126,16 +126,56 @@ def startup(path):
     figure.savefig(path, dpi=100)
 
 
+def record_lines(name, pattern):
+    """{corner: [match]} of a record's lines, under its '## BENCH at CORNER' headings."""
+    table, corner = {}, None
+    for line in read(RUNS / f"{name}.txt").splitlines():
+        heading = re.match(r"## \S+ at (\S+)", line)
+        if heading:
+            corner = heading[1]
+        found = re.search(pattern, line)
+        if found and corner:
+            table.setdefault(corner, []).append(found)
+    return table
+
+
+def quadrature(path):
+    errors = record_lines("lo_bands", r"lo_band: code=(\d+) f_in_ghz=(\S+) ratio=\S+ phase_error_deg=(\S+)")
+    swings = record_lines("lo_sensitivity", r"sensitivity: f_in_ghz=(\S+) least_clock_swing_pk_v=(\S+)")
+    if "tt" not in errors or "tt" not in swings:
+        raise PlotError("doc/runs/lo_bands.txt or lo_sensitivity.txt holds no run at tt")
+    figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5))
+    for corner, found in sorted(errors.items()):
+        points = sorted((float(match[2]), float(match[3])) for match in found)
+        left.plot(*np.array(points).T, "o-", markersize=3, linewidth=1, label=corner)
+    left.set_xlabel("oscillator frequency (GHz)")
+    left.set_ylabel("Q lag on I less 90 degrees (deg)")
+    left.set_title("Whole circuit, band codes 0 to 15; make lo-bands", fontsize=9)
+    left.legend(fontsize=7)
+    left.grid(alpha=0.3)
+    for corner, found in sorted(swings.items()):
+        points = sorted((float(match[1]), float(match[2])) for match in found)
+        right.plot(*np.array(points).T, "o-", markersize=3, linewidth=1, label=corner)
+    right.set_xlabel("divider input frequency (GHz)")
+    right.set_ylabel("least clock swing that divides (V pk diff)")
+    right.set_title("Divider alone; make lo-sensitivity", fontsize=9)
+    right.legend(fontsize=7)
+    right.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(path, dpi=100)
+
+
 def main():
     PLOTS.mkdir(parents=True, exist_ok=True)
     try:
         tuning(PLOTS / "tuning.png")
         swing_temperature(PLOTS / "swing_temperature.png")
         startup(PLOTS / "startup.png")
+        quadrature(PLOTS / "quadrature.png")
     except (PlotError, KeyError, ValueError) as error:
         print(f"datasheet_plots: {error}", file=sys.stderr)
         return 1
-    print(f"datasheet_plots: {PLOTS}/tuning.png, swing_temperature.png and startup.png written")
+    print(f"datasheet_plots: {PLOTS}/tuning.png, swing_temperature.png, startup.png and quadrature.png written")
     return 0
 
 

@@ -3,8 +3,9 @@
 Nittank is a 2.4 GHz LC oscillator hard macro for SKY130, the local oscillator of an
 industrial sensor-node radio. An NMOS cross-coupled pair drives a 2 nH centre-tapped
 spiral, a 4-bit MIM bank sets the band, an AC-coupled pfet varactor pair fine-tunes, and
-nfet source followers deliver a differential clock into the next stage. A 3-bit DAC sets
-the tail current and with it the swing. Both codes are trimmed once at 27 C by a Python
+nfet source followers deliver a differential clock into the next stage. A divide-by-two
+quadrature stage on that clock gives the radio's I and Q mixers their LO at half the
+frequency. A 3-bit DAC sets the tail current and with it the swing. Both codes are trimmed once at 27 C by a Python
 procedure and then held over supply (1.62 to 1.98 V) and temperature (-40 to 125 C).
 
 The tail bias tracks the spiral's loss. iref runs through a met1 replica resistor and an
@@ -26,19 +27,27 @@ follows the varactor's C-V.
                      │ centre tap                   │
              ┌───────┴────────┐               ┌─────┴──────┐
              │ tank (model)   │ ── tp, tn ──> │ buffer     │ ──> outp, outn (50 fF each)
-             └──┬──────────┬──┘               └────────────┘
+             └──┬──────────┬──┘               └─────┬──────┘
+                                                    └──> divider ──> lo_ip, lo_in, lo_qp, lo_qn
    vtune ──> varactor pair     ┐
  sw, swb ──> bank (4-bit MIM)  ├─ core
              cross-coupled pair┘
                  │ tail
              tail mirror (cascoded) <── dac (3-bit) <── bias <── iref (50 uA)
- en, band[3:0], amp[2:0] ──> ctrl (standard cells) ──> sw, swb, dac_on, dac_onb, tail_en, tail_enb
+ en, band[3:0], amp[2:0], lo_en ──> ctrl (standard cells) ──> sw, swb, dac_on, dac_onb, tail_en, tail_enb,
+                                                                lo_on, lo_onb
 ```
+
+The divider is two CML latches in a master-slave loop on poly loads. It takes its clock from
+outp and outn through small MIM couplers with a bias of its own, since the followers' outputs sit
+near vdd - 0.93 V, and puts about 23 fF on each of them beside the next stage's 50 fF. I comes
+from the master and Q from the slave, a quarter of the LO period behind. The divider runs only
+while both en and lo_en are high.
 
 ## Ports
 
-The top subcircuit is `nittank vdd vss iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn`
-in blocks/nittank.spice.
+The top subcircuit is `nittank vdd vss iref en band0 band1 band2 band3 amp0 amp1 amp2 vtune outp outn
+lo_en lo_ip lo_in lo_qp lo_qn` in blocks/nittank.spice.
 
 | Port | Direction | Function |
 |---|---|---|
@@ -49,6 +58,9 @@ in blocks/nittank.spice.
 | amp[2:0] | in | amplitude code; swing rises with the code |
 | vtune | in | fine tune, 0 to vdd; frequency rises with vtune |
 | outp, outn | out | buffered differential clock |
+| lo_en | in | divider enable, active high, gated with en in ctrl |
+| lo_ip, lo_in | out | differential I at half the oscillator frequency, into 30 fF a pin |
+| lo_qp, lo_qn | out | differential Q, a quarter period behind I |
 
 ## Results
 
@@ -139,11 +151,14 @@ between vss and vtune, with `make vtune-load` standing in.
 doc/datasheet.md describes the macro to an integrator, with its characteristics over the
 corners, the trim procedure and plots made by `make datasheet`.
 
-The Verilog-A model (model/nittank.va) is the oscillator as its equations. The model bench
+The Verilog-A model (model/nittank.va) is the oscillator and the divider as their equations,
+the divider's latches written with tanh since OpenVAF has no transition or timer. The model bench
 takes its parameters at each corner from block simulations of the extracted core and the
-schematics, and compares its frequency with the transistors at band codes 0, 7, 8 and 15.
-The logic bench runs rtl/ctrl.sv in Icarus through ngspice's d_cosim around the model and
-checks the drives, the band and amplitude order, the enable and the start-up. The reset
+schematics, and compares its frequency with the transistors at band codes 0, 7, 8 and 15, and
+its LO frequency at band codes 0 and 15. The logic bench runs rtl/ctrl.sv in Icarus through
+ngspice's d_cosim around the model and checks the drives, the band and amplitude order, the
+enable, the start-up and lo_en: no LO while en or lo_en is low, and I and Q at half the
+oscillator frequency with Q a quarter period behind I while both are high. The reset
 test powers ctrl up in Icarus with every input unknown. scripts/flow.py takes ctrl through
 the stock OpenROAD flow to a routed 60 by 60 um block and times it at the slow and fast
 Liberty corners with a 5 % derate.
@@ -183,7 +198,10 @@ each transistor's fingers into one device for the whole-circuit benches
 write their results, failures too, under doc/runs: `make varactor-cv`, `make tune-sweep`,
 `make startup-pair`, `make bias-step`, `make stress`, `make settle`,
 `make block-crossings`, `make crossings`, `make trim-mismatch`, `make loaded-q`,
-`make trim-temperature`, `make trim-supply`, `make schematic-views` (the trim and model
+`make trim-temperature`, `make trim-supply`, `make lo-bands` (the whole circuit at every band
+code with lo_en high), `make lo-sensitivity` (the least clock swing that the divider divides,
+1 to 4 GHz), `make lo-toggle` (lo_en falling and rising while the oscillator runs),
+`make schematic-views` (the trim and model
 benches on the schematic core at tt), `make iref-start` (the tail current from iref's
 arrival), `make tail-enable` (the tail current from tail_en), `make vtune-load` and `make vtune-load-schematic` (the fine-tune pin's load on both
 core views), `make noise-contributors` (each block's share of the noise at the lock point),

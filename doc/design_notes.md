@@ -459,3 +459,33 @@ finger rather than the smaller spread of all its fingers together, larger by the
 the finger count. For the core's own rows (band_monotonic_mismatch on the bank, and the trim's
 mismatch record) this overstates the spread, so it errs on the safe side. A block whose units
 must each keep their own draw, as the DAC will once it is drawn, must not be merged that way.
+
+## Quadrature divider
+The divider is two CML latches in a master-slave loop on res_high_po_1p41 loads of about
+970 Ohm (l = 3 um). Each latch has its own tail, a 1:16 copy of a 50 uA diode at L = 0.5 um, so
+the latch current (about 0.68 mA at tt) does not follow the clock's swing as a tail-less latch's
+would, and 1.62 V still leaves about 0.3 V for the tail. The clock comes from outp and outn through
+a 6 by 6 um MIM a side, top plate on the buffer so that the bottom plate's substrate capacitance
+loads the gate side, and the gates are biased through 10 kOhm from a replica of one clock device
+at its balanced current on 3 kOhm. The bias branches copy the bias's 50 uA vnb diode, so the
+divider needs nothing new from the bias.
+
+The first cut had cross-coupled pairs as wide as the input pairs (6 um). At ss_hot the master
+then lost its state during the hold phase at 1.7 GHz in, and the loop ran as a ring near its own
+2.2 GHz instead of dividing (the quadrature bench read 1/0.78 of the input). The cross-coupled
+pairs went to 10 um, which makes each latch hold at every corner at the low end while the high end
+still divides with 0.53 V of swing or more.
+
+The clock's common-mode branch first ran at 25 uA through 12 kOhm and charged both coupling
+capacitors through 20 kOhm after lo_en rose, so at ss_hot the tails carried nothing for 6 ns and
+the divider took 15.9 ns to start (lo_start bench). The branch now runs at 100 uA through 3 kOhm
+and the gate feeds are 10 kOhm, which brings the start to 9.5 to 11.5 ns over the corners for
+75 uA more supply current.
+
+The divider's added phase noise is taken from a .noise run of the quadrature bench's circuit at
+its switching point, the operating point with the clock balanced and both latches balanced (the
+deck's .nodeset guesses keep the solver on that symmetric point; from a plain start it finds no
+operating point for .noise). White output noise of density S on a carrier whose fundamental has
+peak A adds S^2 / (2 A^2) of phase noise. This ignores the divider's flicker noise and the timing
+of its edges, which are faster than the fundamental's, so it is a rough floor, far under the
+oscillator's own noise less 6.02 dB.
