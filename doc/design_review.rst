@@ -233,14 +233,22 @@ drawing the current path.
    * - R23
      - The quadrature stage's rows on the whole circuit would double the CI time.
      - Serious
-     - The divider's rows run on a short bench of the divider alone; the sweeps are recorded
-       make targets.
-     - open: the quadrature stage is not built yet (signoff/pending, quadrature-stage)
+     - The divider's rows run on two short benches of the divider alone behind the real buffer,
+       quadrature (1.7 and 3.2 GHz in one deck, about 8 s a corner) and lo_start; the
+       whole-circuit benches run with lo_en high and the function bench prints the LO's ratio
+       and phase error. The sweep over every band code, the input sensitivity and the lo_en
+       toggles are recorded make targets (``make lo-bands``, ``make lo-sensitivity``,
+       ``make lo-toggle``).
+     - The CI wall time stated in the README
    * - R24
      - The divider has no state to start from in a noiseless transient.
      - Serious
-     - The start bench begins with lo_en low and a stated 1 mV imbalance on the master latch.
-     - open: the quadrature stage is not built yet (signoff/pending, quadrature-stage)
+     - The lo_start bench begins with lo_en low and a 1 uA bench current out of lo_ip, which
+       holds it 0.82 to 1.16 mV under lo_in through its load while the divider is off (the bench
+       prints the figure); nothing else breaks the latches' balance. Every whole-circuit bench
+       carries the same current. The divider's clock common mode charges both coupling
+       capacitors after lo_en rises, so that branch runs at 100 uA (doc/design_notes.md).
+     - Row divider_start: 9.5 to 11.5 ns (ss_hot) against 20 ns
    * - R25
      - The model's trim yield measured the model's own error, up to 0.72 % (about 17 MHz),
        against a mismatch spread far smaller.
@@ -279,7 +287,9 @@ drawing the current path.
        ff_hot, and the oscillator's 10.0 mA budget plus the divider's 2.5 mA exceeded 12 mA.
      - Minor
      - Input range 1.7 to 3.2 GHz, and supply_current judged with the divider enabled.
-     - open: the quadrature stage is not built yet (signoff/pending, quadrature-stage)
+     - The quadrature bench at 1.7 and 3.2 GHz at every corner; supply_current 8.81 mA at tt
+       with the divider enabled, of which the divider draws 1.56 mA (divider_current);
+       ``make lo-bands`` divides at every band code and corner
    * - R29
      - Phase noise was judged at vtune = vdd/2, while the trimmed die runs where it makes
        2.4 GHz and the tuning curve is a hump. At ff_hot the lock point was 0.63 V with a

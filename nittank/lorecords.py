@@ -129,7 +129,9 @@ def sensitivity(header, netlist, folder):
 
 def toggle(header, netlist, folder):
     """lo_en falls and rises while the oscillator runs: the LO stops and starts again, and the oscillator's
-    frequency and swing with the divider off and on."""
+    frequency and swing with the divider off and on. The frequency still drifts as the varactor gates
+    recharge (doc/design_notes.md), so the pulling is the off window's frequency against the mean of the
+    on windows either side of it."""
     name = "lo_toggle"
     drive = (f"vlo_en lo_en_drive 0 pwl(0 {{vdd}} {TOGGLE_FALL:g} {{vdd}} {TOGGLE_FALL + 0.1e-9:g} 0 "
              f"{TOGGLE_RISE:g} 0 {TOGGLE_RISE + 0.1e-9:g} {{vdd}})")
@@ -139,8 +141,9 @@ def toggle(header, netlist, folder):
     sim.run(text, name, folder)
     time, values = post.transient(folder / f"{name}.txt", 5)
     output, supply, in_phase, quadrature_phase = values.T
+    # equally spaced windows, so that a linear drift of the frequency cancels in the pulling figure
     windows = {"on": (TOGGLE_FALL - 10e-9, TOGGLE_FALL), "off": (TOGGLE_RISE - 10e-9, TOGGLE_RISE),
-               "on_again": (TOGGLE_STOP - 10e-9, TOGGLE_STOP)}
+               "on_again": (2 * TOGGLE_RISE - TOGGLE_FALL - 10e-9, 2 * TOGGLE_RISE - TOGGLE_FALL)}
     frequency = {}
     for label, window in windows.items():
         frequency[label], swing = waves.live_frequency(time, output, *window)
@@ -152,7 +155,8 @@ def toggle(header, netlist, folder):
                                        10e-9, min_swing=0.2)
     found = quadrature.figures(time, output, in_phase, quadrature_phase, frequency["on_again"], *windows["on_again"])
     off_swing = max(waves.swing(time, in_phase, *windows["off"]), waves.swing(time, quadrature_phase, *windows["off"]))
-    print(f"pulling_on_off_ppm = {(frequency['on'] - frequency['off']) / frequency['off'] * 1e6:.4g}")
+    pulling = ((frequency["on"] + frequency["on_again"]) / 2 - frequency["off"]) / frequency["off"]
+    print(f"pulling_on_off_ppm = {pulling * 1e6:.4g}")
     print(f"restart_ns = {start * 1e9:.4g}")
     print(f"lo_swing_off_pk_v = {off_swing:.4g}")
     print(f"lo_stopped = {int(off_swing < DEAD_SWING)}")

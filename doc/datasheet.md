@@ -3,8 +3,9 @@
 Nittank is a 2.4 GHz LC oscillator hard macro for SKY130, made as the local oscillator of an
 industrial sensor-node radio. An NMOS cross-coupled pair drives a 2 nH centre-tapped spiral. A
 4-bit MIM bank sets the band, an AC-coupled pfet varactor pair tunes within it, and nfet source
-followers deliver a differential clock into the next stage. A 3-bit DAC sets the tail current
-and so the swing. The tail current follows the spiral's metal resistance, so one trim at 27 C
+followers deliver a differential clock into the next stage. A divide-by-two stage on that
+clock gives the radio's I and Q mixers their LO at half the frequency, 1.2 GHz at 2.4 GHz. A
+3-bit DAC sets the tail current and so the swing. The tail current follows the spiral's metal resistance, so one trim at 27 C
 holds the swing inside 0.6 to 1.0 V from -40 to 125 C and 1.62 to 1.98 V. Both codes are set
 once on the tester (see Trim) and then held.
 
@@ -13,13 +14,15 @@ once on the tester (see Trim) and then held.
                      │ centre tap                   │
              ┌───────┴────────┐               ┌─────┴──────┐
              │ spiral, 2 nH   │ ── tp, tn ──> │ buffer     │ ──> outp, outn
-             └──┬──────────┬──┘               └────────────┘
+             └──┬──────────┬──┘               └─────┬──────┘
+                                                    └──> divider ──> lo_ip, lo_in, lo_qp, lo_qn
    vtune ──> varactor pair     ┐
  sw, swb ──> bank (4-bit MIM)  ├─ core (drawn)
              cross-coupled pair┘
                  │ tail
              tail mirror (cascoded) <── dac (3-bit) <── bias <── iref (50 uA)
- en, band[3:0], amp[2:0] ──> ctrl (sky130_fd_sc_hd cells) ──> sw, swb, dac_on, dac_onb, tail_en, tail_enb
+ en, band[3:0], amp[2:0], lo_en ──> ctrl (sky130_fd_sc_hd cells) ──> sw, swb, dac_on, dac_onb,
+                                                                     tail_en, tail_enb, lo_on, lo_onb
 ```
 
 ## Ports
@@ -34,6 +37,9 @@ once on the tester (see Trim) and then held.
 | amp[2:0] | in | 1.8 V CMOS, static | amplitude code; swing rises with the code |
 | vtune | in | 0 V to vdd; specified tuning range 0.3 to 1.5 V | fine tune, the varactor wells; frequency rises with vtune |
 | outp, outn | out | about vdd - 0.93 V common mode | buffered differential clock, specified into 50 fF each |
+| lo_en | in | 1.8 V CMOS | divider enable, active high; the divider runs only while en is high too |
+| lo_ip, lo_in | out | vdd less about 0.35 V common mode | I at half the oscillator frequency, specified into 30 fF each |
+| lo_qp, lo_qn | out | as lo_ip, lo_in | Q, a quarter of the LO period behind I, into 30 fF each |
 
 The digital inputs go to standard cells only, so they draw no DC current. The codes are meant to be
 static: a band bit that switches while the oscillator runs puts a step on the tank.
@@ -213,6 +219,60 @@ gate filter has a corner near 13.6 kHz to keep the bias and DAC noise off the fr
 should rise only after that.
 
 ![Start-up at ss_cold](plots/startup.png)
+
+## Quadrature outputs
+
+The divider is two CML latches in a master-slave loop. The master gives I and the slave Q,
+which changes state half a clock period later, a quarter of the LO period behind I. The clock
+comes from outp and outn through small MIM couplers with a bias of its own, so the divider
+loads each follower with about 23 fF beside the next stage's 50 fF. lo_en is gated with en in
+ctrl. While either is low the divider's tails and bias are off, both sides of each output sit
+at vdd and the divider draws leakage only.
+
+The table comes from the quadrature and lo_start benches, which clock the divider alone through
+the real output buffer with the least swing the trimmed oscillator gives (about 0.6 V peak
+differential at the followers, 0.50 to 0.62 V with the buffer's own roll-off) at 1.7 and
+3.2 GHz in, the ends of the range that the band codes reach, and report the worse end. The
+whole-circuit rows come from the function bench, mid codes. Each LO pin carries 30 fF.
+
+| Parameter | Conditions | Min | Typ | Max | Unit |
+|---|---|---|---|---|---|
+| I to Q phase error | divider alone, 1.7 and 3.2 GHz in | | 0.005 | 0.008 (ff_cold) | deg |
+| I to Q phase error, 10 mismatch samples | divider alone, tt | 0.06 | | 1.78 | deg |
+| I to Q phase error, whole circuit | band code 8, vtune = vdd/2 | | 0.011 | 0.042 (ss_hot) | deg |
+| I to Q amplitude difference | divider alone | | 0.001 | 0.001 (ss_hot) | dB |
+| LO swing, I and Q | differential peak, divider alone | 0.558 (ff_hot) | 0.619 | 0.738 (ff_hot_rc_high) | V |
+| Divider supply current | lo_en high | 1.30 (ss_cold) | 1.56 | 1.66 (ff_hot_rc_high) | mA |
+| Divider supply current | lo_en low, clock running | | 0.005 | | uA |
+| Load on outp, outn | at the clock's fundamental | 22.3 (ff_cold) | 22.9 | 23.5 (ss_hot) | fF |
+| Start from lo_en | to 90 % of the final I swing, 1 mV on the master | 9.5 (ff_cold) | 10.0 | 11.5 (ss_hot) | ns |
+| Divider's added phase noise | white floor, see below | -161.3 (ff_cold) | -159.5 | -155.3 (ff_hot) | dBc/Hz |
+| LO phase noise at 1 MHz offset | estimate, see below | -130.3 (ff_cold) | -128.2 | -125.7 (ff_hot_rc_high) | dBc/Hz |
+
+The phase noise at the LO pins is an estimate. Dividing by two takes 6.02 dB off the
+oscillator's phase noise at every offset, so the LO carries the trim bench's estimate less
+6.02 dB. To that the divider adds its own noise. A .noise run at the divider's switching point
+(clock and latches balanced) gives the output noise density S at the LO frequency, and white
+noise on a carrier whose fundamental has peak A adds S^2 / (2 A^2) of phase noise. That floor
+is 30 dB or more under the divided oscillator's noise at every corner, so the LO's phase noise
+is the oscillator's less 6.02 dB. The method leaves out the divider's flicker noise and treats
+its edges as the fundamental's, which are slower than the real ones.
+
+The whole circuit divides at every band code at the five corners with lo_en high (amplitude
+code 4, vtune = vdd/2), and Q trails I by 90 degrees within 0.06 degrees from 1.80 to
+3.09 GHz of oscillator frequency, with at least 0.56 V of LO swing (`make lo-bands`). Alone
+behind the buffer, the divider divides from 1 to 4 GHz with at least 0.25 V peak differential
+at the followers' outputs at tt, 0.22 V at ss_cold and 0.37 V at ff_hot; the least swing it
+needs falls as the frequency rises, to 0.02 to 0.11 V at 4 GHz (`make lo-sensitivity`). At
+1.7 GHz that is about 0.29 V at ff_hot, against the 0.6 V or more that a trimmed die gives.
+With amplitude code 0 at band code 15 the followers' swing falls to 0.32 V at ss_hot and
+ff_hot_rc_high (start-up bench), where the divider keeps little margin, so the LO is specified
+with the trimmed codes. lo_en may toggle while the oscillator runs: the LO stops within the
+off window, starts again 10.2 to 11.7 ns after lo_en rises, and the oscillator's frequency
+moves by 76 to 218 ppm (0.18 to 0.47 MHz), higher with the divider running, which a
+locked loop must absorb when lo_en switches (`make lo-toggle`).
+
+![Quadrature error against frequency, and the divider's sensitivity](plots/quadrature.png)
 
 ## Layout
 
