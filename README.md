@@ -65,13 +65,14 @@ lo_en lo_ip lo_in lo_qp lo_qn` in blocks/nittank.spice.
 ## Results
 
 Every figure below comes from the whole `signoff run` of both configurations in `make test`
-at commit 46ec67a, SIGNOFF PASS on both. The worst corner is named: the specification's five
+at commit 54a2ad4, SIGNOFF PASS on both. The worst corner is named: the specification's five
 and ff_hot_rc_high (fast process, 1.98 V, 125 C, res and cap high), a crossing kept as a corner
 of every row since it once stopped the start-up bench. Each run leaves the same tables in
 build/signoff/nittank/spec/table.md and build/signoff/core/spec/table.md. The core (pair,
 bank, varactor pair) is simulated from its extracted layout, capacitance only; the tank model,
-tail, DAC, bias, buffer and ctrl are still schematics with estimated wire loads
-(blocks/wires.spice). The trim bench judges the trimmed die at its lock point, the vtune at
+tail, DAC, bias, buffer, divider and ctrl are still schematics with estimated wire loads
+(blocks/wires.spice). Every whole-circuit bench runs with lo_en high, so the divider draws its
+current and loads the followers in every oscillator row. The trim bench judges the trimmed die at its lock point, the vtune at
 which it makes 2.4 GHz, since that is where a loop holds it. Phase noise there is an estimate
 by Leeson's relation from .noise at the balanced operating point and the tank's loaded Q, plus
 the FM terms of the varactor gates and of the tail current's noise through the swing, because
@@ -82,39 +83,50 @@ ngspice has no periodic noise analysis.
 | tank_inductance | 1.95 to 2.05 nH | 2.000 nH (tt) | tank model |
 | tank_q | 9.5 to 10.5 | 10.04 (tt) | tank model |
 | function_typical_frequency | 2.1 to 2.7 GHz | 2.288 GHz (tt) | extracted core |
-| function_typical_swing | at least 0.3 V | 0.756 V (tt) | extracted core |
-| function_frequency | 2.1 to 2.7 GHz | 2.150 (ss_hot) to 2.407 GHz | extracted core |
-| function_swing | at least 0.3 V | 0.649 V (ss_hot) | extracted core |
+| function_typical_swing | at least 0.3 V | 0.739 V (tt) | extracted core |
+| function_frequency | 2.1 to 2.7 GHz | 2.149 (ss_hot) to 2.407 GHz | extracted core |
+| function_swing | at least 0.3 V | 0.634 V (ss_hot) | extracted core |
 | band_top | at least 2.7 GHz | 2.876 GHz (ss_hot) | extracted core |
 | band_bottom | at most 2.1 GHz | 2.066 GHz (ff_cold) | extracted core |
 | band_monotonic | at least 0 LSB | 0.980 LSB (ff_cold) | extracted core |
 | band_monotonic_mismatch, 10 samples | at least 0 LSB | 0.981 LSB (tt sample 7) | extracted core |
 | amplitude_monotonic | at least 0 LSB | 0.977 LSB (ss_hot) | schematic |
-| amplitude_monotonic_mismatch, 10 samples | at least 0 LSB | 0.879 LSB (tt sample 8) | schematic |
+| amplitude_monotonic_mismatch, 10 samples | at least 0 LSB | 0.870 LSB (tt sample 10) | schematic |
 | tune_reach_low | at most 2.4 GHz | 2.329 GHz (ff_cold) | extracted core |
-| tune_reach_high | at least 2.4 GHz | 2.459 GHz (ss_hot) | extracted core |
-| swing | 0.6 to 1.0 V | 0.699 (ss_hot) to 0.871 V | extracted core |
-| supply_current | at most 12 mA | 6.93 mA (tt) | extracted core |
+| tune_reach_high | at least 2.4 GHz | 2.457 GHz (ss_hot) | extracted core |
+| swing | 0.6 to 1.0 V | 0.697 (ff_hot) to 0.850 V | extracted core |
+| supply_current | at most 12 mA | 8.81 mA (tt), divider enabled | extracted core |
 | phase_noise | at most -105 dBc/Hz | -122.2 dBc/Hz (tt), estimate | extracted core |
 | startup_time | at most 200 ns | 11.3 ns (ss_cold) | extracted core |
 | startup_every_corner | at most 400 ns | 11.3 ns (ff_hot_rc_high) | extracted core |
 | bias_stability | at least 45 deg | 62.6 deg (ss_cold) | schematic |
 | core_band_top (signoff/core.toml) | at least 2.7 GHz | 2.883 GHz (ss_cold) | extracted core |
-| phase_noise_stretch | at most -112 dBc/Hz | -119.5 dBc/Hz (ss_hot), estimate | extracted core (stretch, met) |
+| phase_noise_stretch | at most -112 dBc/Hz | -119.7 dBc/Hz (ff_hot_rc_high), estimate | extracted core (stretch, met) |
 | tune_reach_low_stretch | at most 2.4 GHz at 0.5 V | 2.369 GHz (ff_hot) | extracted core (stretch, met) |
-| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.444 GHz (ss_hot) | extracted core (stretch, met) |
-| model_agreement | at most 2 % | 1.26 % (ss_cold) | model against extracted core |
+| tune_reach_high_stretch | at least 2.4 GHz at 1.3 V | 2.442 GHz (ss_hot) | extracted core (stretch, met) |
+| model_agreement | at most 2 % | 1.16 % (ff_hot_rc_high) | model against extracted core |
 | logic_bench | 0 errors | 0 | RTL in Icarus around the model |
 | logic_reset | 0 unknown outputs | 0 | RTL in Icarus |
 | flow_routing | 0 violations | 0 | stock OpenROAD flow, sky130hd |
-| flow_slack_slow | at least 0 ns | 4.37 ns (ss_n40C_1v60, 5 % derate) | stock OpenROAD flow |
+| flow_slack_slow | at least 0 ns | 4.34 ns (ss_n40C_1v60, 5 % derate) | stock OpenROAD flow |
 | flow_slack_fast | at least 0 ns | 6.76 ns (ff_n40C_1v95, 5 % derate) | stock OpenROAD flow |
-| fine_tune_kvco (own) | 140 to 250 MHz/V | 168 (ff_hot) to 197 MHz/V (ff_hot_rc_high) | extracted core |
-| fine_tune_kvco_lock (own) | at most 250 MHz/V | 239.8 MHz/V (ff_cold) | extracted core |
-| fine_tune_reach_low (own) | at least 15 MHz | 70.6 MHz (ff_cold) | extracted core |
-| fine_tune_reach_high (own) | at least 15 MHz | 58.7 MHz (ss_hot) | extracted core |
-| varactor_fm_noise (own) | at most -128 dBc/Hz | -130.7 dBc/Hz (ff_cold), estimate | extracted core |
+| fine_tune_kvco (own) | 140 to 250 MHz/V | 168 (ff_hot) to 196 MHz/V (ff_hot_rc_high) | extracted core |
+| fine_tune_kvco_lock (own) | at most 250 MHz/V | 239.5 MHz/V (ff_cold) | extracted core |
+| fine_tune_reach_low (own) | at least 15 MHz | 70.8 MHz (ff_cold) | extracted core |
+| fine_tune_reach_high (own) | at least 15 MHz | 56.5 MHz (ss_hot) | extracted core |
+| varactor_fm_noise (own) | at most -128 dBc/Hz | -129.1 dBc/Hz (ss_cold), estimate | extracted core |
 | gate_bias_headroom (own) | at most 1.37 V at 1.62 V | 1.184 V (ss_hot) | schematic bias, extracted core |
+| quadrature_phase_error (own) | at most 2 deg | 0.008 deg (ff_cold) | schematic divider and buffer |
+| quadrature_phase_error_mismatch (own), 10 samples | at most 3 deg | 1.78 deg (tt sample 10) | schematic divider and buffer |
+| quadrature_balance (own) | within 0.5 dB | 0.001 dB (ss_hot) | schematic divider and buffer |
+| quadrature_swing_i, quadrature_swing_q (own) | at least 0.4 V | 0.558 V (ff_hot) | schematic divider and buffer |
+| divider_current (own) | at most 2.5 mA | 1.56 mA (tt) | schematic divider |
+| divider_input_capacitance (own) | at most 30 fF | 23.5 fF (ss_hot) | schematic divider |
+| divider_start (own) | at most 20 ns | 11.5 ns (ss_hot) | schematic divider and buffer |
+| divider_off_current (own) | at most 1 uA | 0.005 uA (tt) | schematic divider |
+| lo_ratio (own) | 1.99 to 2.01 | 2.000 at every corner | extracted core |
+| lo_phase_error (own) | at most 2 deg | 0.042 deg (ss_hot) | extracted core |
+| model_lo_agreement (own) | at most 2 % | 1.16 % (ff_hot_rc_high), printed by the model bench; the row was added after this run | model against extracted core |
 
 The rows marked own are the project's budgets for the fine tune and its noise, beyond the
 specification's rows, in signoff/nittank.toml; they read figures that the trim bench prints.
@@ -140,12 +152,12 @@ signoff/pending lists it against the 0.05 % the benches' windows are held to. Af
 arrives the tail current needs 60 to 77 us to settle within 1 % (`make iref-start`).
 
 The core's DRC is clean in both of signoff's decks and its LVS matches. Its area is
-78,576 um^2 (core.area_um2 of the same run), 240 by 327 um. The three planted faults of the
-whole circuit (the band MSB drawn as four units, amplitude bit 2 as two DAC units, and two
-bank bits swapped in ctrl) and the core's dropped via are each caught. signoff/pending lists
-what is not met or not built, and CI prints it: the frequency drift after enable described
-above; the quadrature stage, which is not built yet; the bias, DAC and tail, whose locked cells
-are not drawn yet; and an artefact of the extraction that puts about 1.4 pF of invented junction
+78,576 um^2 (core.area_um2 of the same run), 240 by 327 um. The four planted faults of the
+whole circuit (the band MSB drawn as four units, amplitude bit 2 as two DAC units, the divider's
+master load at half its length, and two bank bits swapped in ctrl) and the core's dropped via
+are each caught. signoff/pending lists what is not met or not built, and CI prints it: the
+frequency drift after enable described above; the bias, DAC and tail, whose locked cells are
+not drawn yet; and an artefact of the extraction that puts about 1.4 pF of invented junction
 between vss and vtune, with `make vtune-load` standing in.
 
 doc/datasheet.md describes the macro to an integrator, with its characteristics over the
