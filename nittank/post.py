@@ -149,7 +149,7 @@ def quadrature(folder):
     noise = read_table(Path(folder) / "quadrature_noise.txt", 2)
     if len(noise) != 2:
         raise BenchError(f"quadrature_noise.txt holds {len(noise)} frequencies, not 2")
-    for (label, _), end, density in zip((("low", 0), ("high", 1)), ends, noise[:, 1]):
+    for label, end, density in zip(("low", "high"), ends, noise[:, 1]):
         end["pn_divider_floor_dbc"] = quad.added_phase_noise(density, end["fundamental_i_v"])
         figures[f"pn_divider_floor_{label}_dbc"] = end["pn_divider_floor_dbc"]
     figures.update(quad.worst(ends))

@@ -139,28 +139,28 @@ def record_lines(name, pattern):
     return table
 
 
+def corner_curves(axes, table, columns, xlabel, ylabel, title):
+    """One line a corner through the (x, y) groups of each record line's match."""
+    for corner, found in sorted(table.items()):
+        points = sorted((float(match[columns[0]]), float(match[columns[1]])) for match in found)
+        axes.plot(*np.array(points).T, "o-", markersize=3, linewidth=1, label=corner)
+    axes.set_xlabel(xlabel)
+    axes.set_ylabel(ylabel)
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7)
+    axes.grid(alpha=0.3)
+
+
 def quadrature(path):
     errors = record_lines("lo_bands", r"lo_band: code=(\d+) f_in_ghz=(\S+) ratio=\S+ phase_error_deg=(\S+)")
     swings = record_lines("lo_sensitivity", r"sensitivity: f_in_ghz=(\S+) least_clock_swing_pk_v=(\S+)")
     if "tt" not in errors or "tt" not in swings:
         raise PlotError("doc/runs/lo_bands.txt or lo_sensitivity.txt holds no run at tt")
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.5))
-    for corner, found in sorted(errors.items()):
-        points = sorted((float(match[2]), float(match[3])) for match in found)
-        left.plot(*np.array(points).T, "o-", markersize=3, linewidth=1, label=corner)
-    left.set_xlabel("oscillator frequency (GHz)")
-    left.set_ylabel("Q lag on I less 90 degrees (deg)")
-    left.set_title("Whole circuit, band codes 0 to 15; make lo-bands", fontsize=9)
-    left.legend(fontsize=7)
-    left.grid(alpha=0.3)
-    for corner, found in sorted(swings.items()):
-        points = sorted((float(match[1]), float(match[2])) for match in found)
-        right.plot(*np.array(points).T, "o-", markersize=3, linewidth=1, label=corner)
-    right.set_xlabel("divider input frequency (GHz)")
-    right.set_ylabel("least clock swing that divides (V pk diff)")
-    right.set_title("Divider alone; make lo-sensitivity", fontsize=9)
-    right.legend(fontsize=7)
-    right.grid(alpha=0.3)
+    corner_curves(left, errors, (2, 3), "oscillator frequency (GHz)", "Q lag on I less 90 degrees (deg)",
+                  "Whole circuit, band codes 0 to 15; make lo-bands")
+    corner_curves(right, swings, (1, 2), "divider input frequency (GHz)", "least clock swing that divides (V pk diff)",
+                  "Divider alone; make lo-sensitivity")
     figure.tight_layout()
     figure.savefig(path, dpi=100)
 

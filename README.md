@@ -128,16 +128,14 @@ ngspice has no periodic noise analysis.
 | lo_phase_error (own) | at most 2 deg | 0.042 deg (ss_hot) | extracted core |
 | model_lo_agreement (own) | at most 2 % | 1.16 % (ff_hot_rc_high), printed by the model bench; the row was added after this run | model against extracted core |
 
-The rows marked own are the project's budgets for the fine tune and its noise, beyond the
-specification's rows, in signoff/nittank.toml; they read figures that the trim bench prints.
-The FM budget holds the varactor gates' noise and the tail current's noise through the swing
-together, at the lock point; the tail's gate filter (a corner near 13.6 kHz) and the varactor's
-doubled gate feeds (2.53 and 4.78 MOhm a side) bring it from -115.6 to -130.7 dBc/Hz at the
-worst corner. The budgets that need runs CI does not make are shown by recorded runs: at all 20
-crossings of process, supply and temperature the trimmed die keeps at least 64.7 MHz of reach at
-0.3 V and 51.2 MHz at 1.5 V, with a mean Kvco from 146 to 204 MHz/V, a local Kvco at the lock
-point of at most 247.6 MHz/V, FM noise at most -129.2 dBc/Hz and the upper gate bias at most
-1.292 V at 1.62 V (`make crossings`). `make noise-contributors` gives each
+The rows marked own are the project's budgets beyond the specification's rows, in
+signoff/nittank.toml: the fine tune and its noise, read from the trim bench, and the quadrature
+divider, read from its own benches and the function bench. The FM budget holds the varactor
+gates' noise and the tail current's noise through the swing together, at the lock point; the
+tail's gate filter (a corner near 13.6 kHz) and the varactor's doubled gate feeds (2.53 and
+4.78 MOhm a side) brought it from -115.6 to -130.7 dBc/Hz at the worst corner at 46ec67a, and
+with the divider running it reads -129.1 dBc/Hz at ss_cold, where the swing path now dominates.
+The budgets that need runs CI does not make are shown by recorded runs: CROSSINGS_README `make noise-contributors` gives each
 block's share of the tank noise current and of the FM term at tt and ff_hot. Supply pushing
 (2.5, -0.3 and 6.7 MHz/V at vtune 0.5, 0.9 and 1.3 V, `make trim-supply`) and the model's trim
 yield (100 of 100 dies at every corner, `make trim-yield`) were recorded at 38b9c95, before the

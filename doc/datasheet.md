@@ -58,41 +58,42 @@ amplitude codes from the trim at 27 C and 1.8 V, then held at the corner.
 |---|---|---|---|---|---|
 | Frequency, band code 0 | vtune = vdd/2, amplitude code 4 | 2.876 (ss_hot) | 2.988 | 3.091 (ff_hot) | GHz |
 | Frequency, band code 15 | vtune = vdd/2, amplitude code 4 | 1.804 (ss_hot) | 1.940 | 2.066 (ff_cold) | GHz |
-| Frequency, band code 8 | vtune = vdd/2, amplitude code 4 | 2.150 (ss_hot) | 2.288 | 2.407 (ff_cold) | GHz |
-| Frequency, trimmed | vtune = 0.3 V | 2.262 (ss_hot) | 2.298 | 2.329 (ff_cold) | GHz |
-| Frequency, trimmed | vtune = 1.5 V | 2.459 (ss_hot) | 2.493 | 2.522 (ff_cold) | GHz |
-| Lock point, trimmed | vtune at which the die makes 2.4 GHz | 0.635 (ff_hot) | 0.792 | 0.995 (ss_hot) | V |
-| Kvco at the lock point, trimmed | local, from vtune 50 mV either side | 187 (ss_hot) | 222 | 240 (ff_cold) | MHz/V |
-| Kvco, trimmed | mean over vtune 0.5 to 1.3 V | 168 (ff_hot) | 185 | 194 (ss_cold) | MHz/V |
+| Frequency, band code 8 | vtune = vdd/2, amplitude code 4 | 2.149 (ss_hot) | 2.288 | 2.406 (ff_cold) | GHz |
+| Frequency, trimmed | vtune = 0.3 V | 2.263 (ss_hot) | 2.298 | 2.329 (ff_cold) | GHz |
+| Frequency, trimmed | vtune = 1.5 V | 2.457 (ss_hot) | 2.490 | 2.522 (ff_cold) | GHz |
+| Lock point, trimmed | vtune at which the die makes 2.4 GHz | 0.636 (ff_hot) | 0.798 | 1.005 (ss_hot) | V |
+| Kvco at the lock point, trimmed | local, from vtune 50 mV either side | 179 (ss_hot) | 213 | 240 (ff_cold) | MHz/V |
+| Kvco, trimmed | mean over vtune 0.5 to 1.3 V | 168 (ff_hot) | 181 | 189 (ss_cold) | MHz/V |
 | Kvco, trimmed, at the crossings | mean over vtune 0.5 to 1.3 V (`make crossings`) | 146 (fs, 1.98 V, 125 C) | | 204 (sf, 1.62 V, -40 C) | MHz/V |
 | Kvco at the lock point, at the crossings | local (`make crossings`) | 171 (fs, 1.62 V, 125 C) | | 248 (sf, 1.98 V, -40 C) | MHz/V |
 | Kvco, trimmed, local | each 0.1 V step over vtune 0.5 to 1.3 V (`make tune-sweep`) | 75.8 (ff_hot) | 96 to 241 | 248 (ff_cold) | MHz/V |
 | Kvco, every band code | vtune = vdd/2 +- 0.1 V, model (`make model-sweep`, at 38b9c95) | 83 (ff_hot) | 126 to 281 | 368 (ss_hot) | MHz/V |
 | Supply pushing, trimmed | tt, 1.62 to 1.98 V, vtune 0.5 / 0.9 / 1.3 V (`make trim-supply`, at 38b9c95) | | 2.5 / -0.3 / 6.7 | | MHz/V |
 | Varactor gate bias vvar / vvar_low | from iref, not from vdd | 0.857 / 0.487 (ff_cold) | 0.994 / 0.565 | 1.184 / 0.672 (ss_hot) | V |
-| Output swing, trimmed | differential peak, at the lock point | 0.699 (ss_hot) | 0.783 | 0.871 (ff_cold) | V |
-| Supply current, trimmed | from vdd, enabled, at the lock point | 5.23 (ff_cold) | 6.93 | 9.59 (ss_hot) | mA |
-| Phase noise at 1 MHz offset, trimmed | estimate at the lock point, see below | -124.3 (ff_cold) | -122.2 | -119.5 (ss_hot) | dBc/Hz |
-| FM noise at 1 MHz, trimmed | estimate, gates and swing path together, part of the phase noise above | -132.9 (tt) | -132.9 | -130.7 (ff_cold) | dBc/Hz |
-| FM noise of the varactor gates | estimate, alone | -136.3 (ss_cold) | -133.8 | -131.2 (ff_hot) | dBc/Hz |
-| FM noise of the swing path | estimate, tail current's noise times the sensitivity | -165.2 (ff_hot) | -139.4 | -133.5 (ff_cold) | dBc/Hz |
-| Tail current noise at 1 MHz | .noise at the lock point's operating point | 0.074 (ff_cold) | 0.081 | 0.087 (ff_hot) | nA/rtHz |
-| Loaded tank Q, trimmed | at the oscillation frequency | 5.99 (ss_hot) | 9.26 | 14.9 (ff_cold) | |
+| Output swing, trimmed | differential peak, at the lock point | 0.697 (ff_hot) | 0.796 | 0.850 (ff_cold) | V |
+| Supply current, trimmed | from vdd, en and lo_en high, at the lock point | 6.83 (ff_cold) | 8.81 | 11.51 (ss_hot) | mA |
+| Phase noise at 1 MHz offset, trimmed | estimate at the lock point, see below | -124.3 (ff_cold) | -122.2 | -119.8 (ss_hot) | dBc/Hz |
+| FM noise at 1 MHz, trimmed | estimate, gates and swing path together, part of the phase noise above | -131.2 (ff_hot) | -130.4 | -129.1 (ss_cold) | dBc/Hz |
+| FM noise of the varactor gates | estimate, alone | -136.7 (ss_cold) | -134.1 | -131.2 (ff_hot) | dBc/Hz |
+| FM noise of the swing path | estimate, tail current's noise times the sensitivity | -190.5 (ff_hot) | -132.4 | -129.6 (ss_cold) | dBc/Hz |
+| Tail current noise at 1 MHz | .noise at the lock point's operating point | 0.074 (ff_cold) | 0.084 | 0.089 (ss_hot) | nA/rtHz |
+| Loaded tank Q, trimmed | at the oscillation frequency | 5.99 (ss_hot) | 9.27 | 14.9 (ff_cold) | |
 | Start-up time t90 | from en, band code 15, amplitude code 0, 1 mV imbalance | 7.2 (ff_cold) | 7.5 | 11.3 (ss_cold) | ns |
 | Tail current settling to 1 % | from tail_en, enable boost (`make tail-enable`) | 0.26 (tt) | 0.26 | 1.75 (ff_cold) | us |
 | Tail current settling to 1 % | from iref's arrival, enable high (`make iref-start`) | 60.2 (ff_cold) | 68.5 | 76.5 (ss_hot) | us |
 | Swing settling to 1 % | from en, trimmed (`make settle` at 1ea0687, ss_hot and ff_cold only) | 0.17 (ff_cold) | | 0.22 (ss_hot) | us |
 | Frequency settling to 1 % / 0.05 % | from en, trimmed (`make settle` at 1ea0687, ss_hot and ff_cold only) | 0.004 / 0.098 (ff_cold / ss_hot) | | 0.005 / 0.123 (ss_hot / ff_cold) | us |
-| Model frequency error | band codes 0, 7, 8, 15 against the transistors | 0.49 (ff_cold) | 0.89 | 1.26 (ss_cold) | % |
+| Model frequency error | band codes 0, 7, 8, 15 against the transistors | 0.48 (ff_cold) | 0.89 | 1.13 (ss_cold) | % |
 | Core area | pair, bank and varactor pair, drawn | | 78,576 | | um^2 |
 
 At the specification's start-up condition, ss_cold, t90 is 11.3 ns. The crossing ff_hot_rc_high
 (fast process, 1.98 V, 125 C, resistors and capacitors high), which sign-off keeps as a sixth
-corner, is the worst corner for a few rows: Kvco 197 MHz/V, the lowest start-up swing (0.316 V
-at band code 15 and amplitude code 0, as at ss_hot) and its lock point at 1.02 V.
+corner, is the worst corner for a few rows: Kvco 196 MHz/V, the phase noise estimate
+(-119.7 dBc/Hz), its lock point at 1.02 V and, with ss_hot, the lowest start-up swing (0.312 and
+0.311 V at band code 15 and amplitude code 0, against the start-up bench's 0.3 V floor).
 
 A loop filter sees the local Kvco, not the mean. The tuning curve is a hump whose slope peaks
-near vtune 0.6 to 0.8 V, and the trimmed die locks anywhere from 0.64 to 0.99 V over the corners.
+near vtune 0.6 to 0.8 V, and the trimmed die locks anywhere from 0.64 to 1.01 V over the corners.
 The local slope over 0.5 to 1.3 V runs from 96 to 241 MHz/V at tt, a ratio of 2.5, and from 76 to 248 MHz/V over the five corners, with the largest ratio within one corner 3.2 at ff_hot (`make tune-sweep`), so a loop
 designed for the largest slope keeps its phase margin where the slope is smallest only if its
 bandwidth may fall by that ratio.
@@ -114,10 +115,10 @@ and pulling its bias with a small bench current, and .noise weights both groups'
 modes by those shares, with every bias source's noise included. The second is the swing path:
 at 1 MHz the AC-coupled gates hold their charge, so the tail current's noise moves the swing,
 the gates' average voltage and the frequency. Two runs that differ only in a bench current of
-1.5 % of the tail current, in both signs, give the sensitivity (-1.86 kHz/uA at tt, from -4.01
-at ff_cold to +0.09 at ff_hot), and .noise gives the tail current's noise. At tt the Leeson part
-is -122.6 dBc/Hz (noise factor 6.8) and the FM part -132.9 dBc/Hz. At ss_hot, the worst of the
-five corners, the estimate is -119.5 dBc/Hz with a loaded Q of 6.0. The bench's own 10 kOhm
+1.5 % of the tail current, in both signs, give the sensitivity (-4.06 kHz/uA at tt, from -5.70
+at ss_cold to +0.005 at ff_hot), and .noise gives the tail current's noise. At tt the Leeson part
+is -122.9 dBc/Hz (noise factor 7.1) and the FM part -130.4 dBc/Hz. At ss_hot, the worst of the
+five corners, the estimate is -119.8 dBc/Hz with a loaded Q of 6.0. The bench's own 10 kOhm
 vtune source resistor is made noiseless; in a system vtune comes from the loop filter, whose
 noise adds through the local Kvco.
 
@@ -125,8 +126,8 @@ One term is not in the estimate. The tail current's noise near twice the oscilla
 is turned into phase noise by the switching pair, which the balanced operating point cannot
 show. With the tail current's noise near 2 f0 from .noise (0.034 nA per root hertz at tt),
 Rael and Abidi's relation, (4/9) R_p i^2 / 4kT, would add 8.3 to the noise factor of 6.8 at tt
-and 7.0 to 5.6 at ff_hot (`make noise-contributors`), about 3.5 dB on the Leeson part. The
-binding phase-noise row keeps about 14 dB of margin with it.
+and 7.0 to 5.6 at ff_hot (`make noise-contributors`, at 46ec67a, before the divider), about
+3.5 dB on the Leeson part. The binding phase-noise row keeps about 14 dB of margin with it.
 
 ## Frequency per band code
 
@@ -288,22 +289,26 @@ are schematics with estimated wire loads, and ctrl goes through the stock OpenRO
 
 Each figure names its run. The runs are of three kinds.
 
-- **Extracted core.** The signoff run of `make test` at commit 46ec67a (2026-12-26, SIGNOFF PASS
+- **Extracted core.** The signoff run of `make test` at commit 54a2ad4 (2026-12-26, SIGNOFF PASS
   on both configurations; its tables are build/signoff/nittank/spec/table.md and values.csv)
   simulates the core from its layout, extracted by Magic for capacitance only, with each
-  transistor's fingers merged. The spiral, tail, DAC, bias, buffer and ctrl are schematics with
-  estimated wire loads (blocks/wires.spice), and the spiral is a lumped model fitted to 2.0 nH
-  and Q = 10 at 2.4 GHz. The records `make crossings`, `make noise-contributors`,
-  `make startup-pair`, `make tail-enable` and `make iref-start` were run on the same design;
-  `make settle` and `make stress` at 1ea0687, which differs only in the tail's cascode reservoir;
-  `make tune-sweep`, `make vtune-load` and `make bias-step` at d018f2d, before the tail's enable
-  boost; and `make trim-mismatch`, `make trim-temperature` and `make trim-supply` at 38b9c95,
-  before the tail's new gate filter and the doubled varactor feeds (doc/runs).
+  transistor's fingers merged, and runs every whole-circuit bench with lo_en high. The spiral,
+  tail, DAC, bias, buffer, divider and ctrl are schematics with estimated wire loads
+  (blocks/wires.spice), and the spiral is a lumped model fitted to 2.0 nH and Q = 10 at 2.4 GHz.
+  The records `make lo-bands`, `make lo-sensitivity` and `make lo-toggle` were run at 488a314,
+  whose circuits and benches are those of 54a2ad4 (the toggle record again with 54a2ad4's
+  script, after its pulling figure changed), and CROSSINGS_RUN.
+  `make noise-contributors`, `make startup-pair`, `make tail-enable` and `make iref-start` were
+  run at 46ec67a, before the divider; `make settle` and `make stress` at 1ea0687, which also
+  differs in the tail's cascode reservoir; `make tune-sweep`, `make vtune-load` and
+  `make bias-step` at d018f2d, before the tail's enable boost; and `make trim-mismatch`,
+  `make trim-temperature` and `make trim-supply` at 38b9c95, before the tail's new gate filter
+  and the doubled varactor feeds (doc/runs).
 - **Model.** `make model-sweep` and `make trim-yield` run model/nittank.va, with its parameters
-  taken at each corner from block simulations of the same extracted core and schematics
+  taken at each corner from block simulations of the extracted core and schematics
   (doc/runs/model_sweep.txt and trim_yield.txt, made at 38b9c95). The model follows the
-  transistors' frequency within 1.26 % at band codes 0, 7, 8 and 15 (1ea0687). Its swing is
-  only a guide.
+  transistors' frequency within 1.16 % at band codes 0, 7, 8 and 15, and the LO's within 1.16 %
+  at band codes 0 and 15 (54a2ad4). Its swing is only a guide.
 - **Layout.** DRC, LVS and area come from `signoff run signoff/core.toml` in the same `make test`.
 
 The plots are drawn by scripts/datasheet_plots.py (`make datasheet`) from doc/runs and from the
