@@ -20,13 +20,19 @@ xnc nc nc nlvl vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xrlvl nlvl vss vss sky130_fd_pr__res_high_po_0p35 l=3
 xncoff nc lo_onb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* clock coupling
+* clock coupling, about 80 fF a side against 20 fF of clock gates
+* The top plates face the buffer, so the bottom plates' substrate capacitance loads the gates
+* and not outp and outn.
 xccp clkp gp sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xccn clkn gn sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 xrbp nc gp vss sky130_fd_pr__res_high_po_0p35 l=10
 xrbn nc gn vss sky130_fd_pr__res_high_po_0p35 l=10
 
 * master: tracks while clkp is high
+* Each tail is 16 diodes' worth, about 0.68 mA at tt, and the clock pair steers all of it with
+* the buffer's least swing. The cross-coupled pair is wider than the input pair, or at ss_hot the
+* latch loses its state while holding at 1.7 GHz in. The loads of about 970 Ohm give 0.66 V of
+* swing and a time constant near 60 ps with 30 fF on the pin.
 xtm tm nt vss vss sky130_fd_pr__nfet_01v8 w=64 l=0.5 nf=16 ad=18.56 as=18.56 pd=137.28 ps=137.28
 xcsm sm gp tm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xchm hm gn tm vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16

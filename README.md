@@ -135,7 +135,12 @@ gates' noise and the tail current's noise through the swing together, at the loc
 tail's gate filter (a corner near 13.6 kHz) and the varactor's doubled gate feeds (2.53 and
 4.78 MOhm a side) brought it from -115.6 to -130.7 dBc/Hz at the worst corner at 46ec67a, and
 with the divider running it reads -129.1 dBc/Hz at ss_cold, where the swing path now dominates.
-The budgets that need runs CI does not make are shown by recorded runs: CROSSINGS_README `make noise-contributors` gives each
+The budgets that need runs CI does not make are shown by recorded runs: at all 20
+crossings of process, supply and temperature, with the divider running, the trimmed die keeps at
+least 63.9 MHz of reach at 0.3 V and 49.2 MHz at 1.5 V, with a mean Kvco from 144 to 204 MHz/V,
+a local Kvco at the lock point of at most 247.2 MHz/V, FM noise at most -128.05 dBc/Hz (fs,
+1.62 V, -40 C, 0.05 dB inside the budget) and the upper gate bias at most 1.292 V at 1.62 V
+(`make crossings`, at 05e0fc0). `make noise-contributors` gives each
 block's share of the tank noise current and of the FM term at tt and ff_hot. Supply pushing
 (2.5, -0.3 and 6.7 MHz/V at vtune 0.5, 0.9 and 1.3 V, `make trim-supply`) and the model's trim
 yield (100 of 100 dies at every corner, `make trim-yield`) were recorded at 38b9c95, before the

@@ -64,8 +64,8 @@ amplitude codes from the trim at 27 C and 1.8 V, then held at the corner.
 | Lock point, trimmed | vtune at which the die makes 2.4 GHz | 0.636 (ff_hot) | 0.798 | 1.005 (ss_hot) | V |
 | Kvco at the lock point, trimmed | local, from vtune 50 mV either side | 179 (ss_hot) | 213 | 240 (ff_cold) | MHz/V |
 | Kvco, trimmed | mean over vtune 0.5 to 1.3 V | 168 (ff_hot) | 181 | 189 (ss_cold) | MHz/V |
-| Kvco, trimmed, at the crossings | mean over vtune 0.5 to 1.3 V (`make crossings`) | 146 (fs, 1.98 V, 125 C) | | 204 (sf, 1.62 V, -40 C) | MHz/V |
-| Kvco at the lock point, at the crossings | local (`make crossings`) | 171 (fs, 1.62 V, 125 C) | | 248 (sf, 1.98 V, -40 C) | MHz/V |
+| Kvco, trimmed, at the crossings | mean over vtune 0.5 to 1.3 V (`make crossings`) | 144 (fs, 1.98 V, 125 C) | | 204 (sf, 1.62 V, -40 C) | MHz/V |
+| Kvco at the lock point, at the crossings | local (`make crossings`) | 164 (fs, 1.62 V, 125 C) | | 247 (sf, 1.98 V, -40 C) | MHz/V |
 | Kvco, trimmed, local | each 0.1 V step over vtune 0.5 to 1.3 V (`make tune-sweep`) | 75.8 (ff_hot) | 96 to 241 | 248 (ff_cold) | MHz/V |
 | Kvco, every band code | vtune = vdd/2 +- 0.1 V, model (`make model-sweep`, at 38b9c95) | 83 (ff_hot) | 126 to 281 | 368 (ss_hot) | MHz/V |
 | Supply pushing, trimmed | tt, 1.62 to 1.98 V, vtune 0.5 / 0.9 / 1.3 V (`make trim-supply`, at 38b9c95) | | 2.5 / -0.3 / 6.7 | | MHz/V |
@@ -184,11 +184,12 @@ nittank/trim.py holds the procedure.
 Both functions raise an error on equal codes, codes out of range, values that are not finite
 and positive, or a target that lies more than half a step outside the code range.
 
-On the extracted core at tt the nominal die takes band code 6 and amplitude code 3. At the 20
-crossings of process (tt, ss, ff, sf, fs), supply (1.62 and 1.98 V) and temperature (-40 and
-125 C), with res and cap on the supply's side, the trimmed die reaches at least 64.7 MHz below
-2.4 GHz at vtune 0.3 V and 51.2 MHz above it at 1.5 V, and its FM noise at the lock point is at
-most -129.2 dBc/Hz (`make crossings`). The records below were made before the tail's new gate
+On the extracted core at tt, with the divider running, the nominal die takes band code 6 and
+amplitude code 4. At the 20 crossings of process (tt, ss, ff, sf, fs), supply (1.62 and 1.98 V)
+and temperature (-40 and 125 C), with res and cap on the supply's side, the trimmed die reaches
+at least 63.9 MHz below 2.4 GHz at vtune 0.3 V and 49.2 MHz above it at 1.5 V, and its FM noise
+at the lock point is at most -128.05 dBc/Hz, at fs, 1.62 V, -40 C, 0.05 dB inside the -128 dBc/Hz
+budget (`make crossings`). The records below were made before the tail's new gate
 filter and the doubled varactor feeds (commit 38b9c95) and have not been run again: ten mismatch
 samples at tt all took band code 6, with amplitude codes from 2 to 4, a trimmed swing of 0.788 to
 0.824 V and at least 100 MHz of reach below and 95 MHz above 2.4 GHz (`make trim-mismatch`); from
@@ -297,7 +298,8 @@ Each figure names its run. The runs are of three kinds.
   (blocks/wires.spice), and the spiral is a lumped model fitted to 2.0 nH and Q = 10 at 2.4 GHz.
   The records `make lo-bands`, `make lo-sensitivity` and `make lo-toggle` were run at 488a314,
   whose circuits and benches are those of 54a2ad4 (the toggle record again with 54a2ad4's
-  script, after its pulling figure changed), and CROSSINGS_RUN.
+  script, after its pulling figure changed), and `make crossings` at 05e0fc0, whose circuits are
+  those of 54a2ad4.
   `make noise-contributors`, `make startup-pair`, `make tail-enable` and `make iref-start` were
   run at 46ec67a, before the divider; `make settle` and `make stress` at 1ea0687, which also
   differs in the tail's cascode reservoir; `make tune-sweep`, `make vtune-load` and

@@ -489,3 +489,11 @@ operating point for .noise). White output noise of density S on a carrier whose 
 peak A adds S^2 / (2 A^2) of phase noise. This ignores the divider's flicker noise and the timing
 of its edges, which are faster than the fundamental's, so it is a rough floor, far under the
 oscillator's own noise less 6.02 dB.
+
+With the divider running, two margins of the oscillator shrank. The FM term at the lock point
+reads -129.1 dBc/Hz at ss_cold in `make test` (54a2ad4) and -128.05 dBc/Hz at fs, 1.62 V, -40 C
+in `make crossings` (05e0fc0), against -130.7 and -129.2 dBc/Hz before the divider (46ec67a).
+At those corners the swing path dominates: the tail current moves the frequency by 5.7 kHz per uA
+at ss_cold, against 4.0 at the worst corner before. The start-up bench's final swing at band
+code 15 and amplitude code 0 reads 0.311 V at ss_hot and 0.312 V at ff_hot_rc_high, against its
+0.3 V floor (0.316 V before). Both rows are met; neither was changed to make room.
