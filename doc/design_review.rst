@@ -239,7 +239,8 @@ drawing the current path.
        and phase error. The sweep over every band code, the input sensitivity and the lo_en
        toggles are recorded make targets (``make lo-bands``, ``make lo-sensitivity``,
        ``make lo-toggle``).
-     - The CI wall time stated in the README
+     - The CI wall time stated in the README: 983 s on a clean clone at 4d2a80c, against
+       1,057 s before the divider
    * - R24
      - The divider has no state to start from in a noiseless transient.
      - Serious

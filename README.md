@@ -126,7 +126,7 @@ ngspice has no periodic noise analysis.
 | divider_off_current (own) | at most 1 uA | 0.005 uA (tt) | schematic divider |
 | lo_ratio (own) | 1.99 to 2.01 | 2.000 at every corner | extracted core |
 | lo_phase_error (own) | at most 2 deg | 0.042 deg (ss_hot) | extracted core |
-| model_lo_agreement (own) | at most 2 % | 1.16 % (ff_hot_rc_high), printed by the model bench; the row was added after this run | model against extracted core |
+| model_lo_agreement (own) | at most 2 % | 1.16 % (ff_hot_rc_high), printed by the model bench of this run; the row was added after it, and CI at 4d2a80c judged it at 1.163 % | model against extracted core |
 
 The rows marked own are the project's budgets beyond the specification's rows, in
 signoff/nittank.toml: the fine tune and its noise, read from the trim bench, and the quadrature
@@ -230,10 +230,10 @@ plots from the recorded runs and the last signoff run (it needs matplotlib, from
 requirements-doc.txt).
 
 CI (.ci/run) installs what it needs, builds from source and runs `make test`; on a clean clone
-with an empty HOME it took 1,057 s of wall time on 8 cores at commit 5f0488a, while a recorded
-run of the crossings shared the machine for its first minutes. The trim bench, which now finds the
-lock point and the swing path's sensitivity, took 121 s at tt in a single `signoff sim` run against
-108 s before.
+with an empty HOME it took 983 s of wall time on 8 cores at commit 4d2a80c, with the divider's
+benches and every whole-circuit bench running the divider, against 1,057 s before the divider
+(5f0488a, with a recorded run sharing the machine for its first minutes). The divider's own
+benches take about 8 s a corner.
 
 Required tools: ngspice 45 with its d_cosim code model and Icarus Verilog (the logic
 bench), Icarus Verilog 13, OpenVAF, Yosys with read_slang, Magic with the SKY130 kit under
