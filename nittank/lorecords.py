@@ -48,30 +48,25 @@ def bands(header, netlist, folder):
     text = sim.header_at(header)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
         runs = {band: pool.submit(band_run, text, netlist, folder, band) for band in range(16)}
-        failed = 0
-        worst = {"phase": (0.0, None), "imbalance": (0.0, None), "swing": (np.inf, None)}
+        done = []
         for band, future in runs.items():
             try:
                 found = future.result()
             except (sim.SimulationError, post.BenchError, waves.WaveError) as error:
                 print(f"lo_band: code={band} failed: {error}")
-                failed += 1
                 continue
-            swing = min(found["swing_i_pk_v"], found["swing_q_pk_v"])
+            done.append(found)
             print(f"lo_band: code={band} f_in_ghz={found['f_in_ghz']:.4f} ratio={found['ratio']:.4f} "
                   f"phase_error_deg={found['phase_error_deg']:.3f} imbalance_db={found['amplitude_imbalance_db']:.3f} "
-                  f"lo_swing_pk_v={swing:.3f} clock_swing_pk_v={found['clock_swing_pk_v']:.3f}")
-            if abs(found["phase_error_deg"]) > worst["phase"][0]:
-                worst["phase"] = (abs(found["phase_error_deg"]), band)
-            if abs(found["amplitude_imbalance_db"]) > worst["imbalance"][0]:
-                worst["imbalance"] = (abs(found["amplitude_imbalance_db"]), band)
-            if swing < worst["swing"][0]:
-                worst["swing"] = (swing, band)
+                  f"lo_swing_pk_v={min(found['swing_i_pk_v'], found['swing_q_pk_v']):.3f} "
+                  f"clock_swing_pk_v={found['clock_swing_pk_v']:.3f}")
+    failed = 16 - len(done)
     print(f"codes_failed = {failed}")
-    if failed < 16:
-        print(f"phase_error_max_deg = {worst['phase'][0]:.4g}")
-        print(f"imbalance_max_db = {worst['imbalance'][0]:.4g}")
-        print(f"lo_swing_min_pk_v = {worst['swing'][0]:.4g}")
+    if done:
+        worst = quadrature.worst(done)
+        print(f"phase_error_max_deg = {worst['phase_error_deg']:.4g}")
+        print(f"imbalance_max_db = {worst['amplitude_imbalance_db']:.4g}")
+        print(f"lo_swing_min_pk_v = {min(worst['swing_i_pk_v'], worst['swing_q_pk_v']):.4g}")
     return 0 if failed == 0 else 1
 
 

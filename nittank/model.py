@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 from scipy import optimize
 
-from . import post, quadrature, sim, trim, trimbench, waves
+from . import post, sim, trim, trimbench, waves
 
 ROOT = sim.ROOT
 OSDI = ROOT / "build" / "model" / "nittank.osdi"
@@ -503,7 +503,8 @@ def agreement():
     points = {f"f_code{code}": (code, AMPLITUDE_CODE, vdd / 2) for code in BAND_CODES}
     found = trimbench.run_all(points, at_corner, netlist, folder)
     transistors = {name: run["frequency"] for name, run in found.items()}
-    model = {name: model_frequency(parameters, folder, *point, vdd, f"model_{name}") for name, point in points.items()}
+    runs = {name: model_run(parameters, folder, *point, vdd, f"model_{name}") for name, point in points.items()}
+    model = {name: waves.live_frequency(time, output, *WINDOW) for name, (time, output, _) in runs.items()}
 
     errors = []
     for name in points:
@@ -520,8 +521,8 @@ def agreement():
     lo_errors = []
     for code in LO_BAND_CODES:
         name = f"f_code{code}"
-        time, values = post.transient(Path(folder) / f"model_{name}.txt", 3)
-        model_lo = quadrature.output_frequency(time, values[:, 1], *WINDOW)
+        time, _, in_phase = runs[name]
+        model_lo = waves.frequency(time, in_phase, *WINDOW)
         transistor_lo = found[name]["lo_frequency"]
         error = abs(model_lo - transistor_lo) / transistor_lo * 100
         lo_errors.append(error)

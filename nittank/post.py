@@ -131,13 +131,17 @@ def core_band(folder):
     return figures
 
 
+# the divider benches' two clocks, the ends of the input range, in the decks' order
+DIVIDER_ENDS = (("low", 1.7e9), ("high", 3.2e9))
+
+
 def quadrature(folder):
     """Both ends of the input range; the worst of each figure, and each end's own."""
     data = read_table(Path(folder) / "quadrature.txt", 17)
     time = data[:, 0]
     ends = []
     figures = {}
-    for offset, (label, frequency) in enumerate((("low", 1.7e9), ("high", 3.2e9))):
+    for offset, (label, frequency) in enumerate(DIVIDER_ENDS):
         clock, in_phase, quadrature, current, *pins = data[:, 1 + 8 * offset:9 + 8 * offset].T
         end = quad.figures(time, clock, in_phase, quadrature, frequency, 8e-9, 12e-9)
         keep = time >= 8e-9
@@ -149,7 +153,7 @@ def quadrature(folder):
     noise = read_table(Path(folder) / "quadrature_noise.txt", 2)
     if len(noise) != 2:
         raise BenchError(f"quadrature_noise.txt holds {len(noise)} frequencies, not 2")
-    for label, end, density in zip(("low", "high"), ends, noise[:, 1]):
+    for (label, _), end, density in zip(DIVIDER_ENDS, ends, noise[:, 1]):
         end["pn_divider_floor_dbc"] = quad.added_phase_noise(density, end["fundamental_i_v"])
         figures[f"pn_divider_floor_{label}_dbc"] = end["pn_divider_floor_dbc"]
     figures.update(quad.worst(ends))
@@ -168,10 +172,10 @@ def lo_start(folder):
     time = data[:, 0]
     before = (time > 0.5e-9) & (time < 1.95e-9)
     figures = {}
-    for offset, (label, frequency) in enumerate((("low", 1.7e9), ("high", 3.2e9))):
+    for offset, (label, frequency) in enumerate(DIVIDER_ENDS):
         in_phase, quadrature, current = data[:, 1 + 3 * offset:4 + 3 * offset].T
         start, final = waves.settling_time(time, in_phase, 2.05e-9, 8e-9, min_swing=0.2)
-        ratio = frequency / quad.output_frequency(time, in_phase, time[-1] - 8e-9, time[-1])
+        ratio = frequency / waves.frequency(time, in_phase, time[-1] - 8e-9, time[-1])
         if abs(ratio - 2) > quad.RATIO_TOLERANCE:
             raise BenchError(f"at {frequency / 1e9:g} GHz the divider ends at 1/{ratio:.3f} of its input")
         figures[f"start_{label}_ns"] = start * 1e9

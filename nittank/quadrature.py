@@ -2,7 +2,7 @@
 
 import numpy as np
 
-from .waves import WaveError, rising_crossings, swing
+from . import waves
 
 RATIO_TOLERANCE = 0.01
 
@@ -11,28 +11,20 @@ def fundamental(time, signal, frequency, start, stop):
     """Complex amplitude at one frequency over the whole periods that fit in the window."""
     periods = int(np.floor((stop - start) * frequency))
     if periods < 2:
-        raise WaveError(f"fewer than two periods of {frequency:.4g} Hz between {start} and {stop} s")
+        raise waves.WaveError(f"fewer than two periods of {frequency:.4g} Hz between {start} and {stop} s")
     end = start + periods / frequency
     if time[0] > start or time[-1] < end:
-        raise WaveError(f"the waveform does not span {start} to {end} s")
+        raise waves.WaveError(f"the waveform does not span {start} to {end} s")
     grid = np.linspace(start, end, periods * 200, endpoint=False)
     samples = np.interp(grid, time, signal)
     return 2 * np.mean(samples * np.exp(-2j * np.pi * frequency * grid))
 
 
-def output_frequency(time, signal, start, stop):
-    keep = (time >= start) & (time <= stop)
-    crossings = rising_crossings(time[keep], signal[keep])
-    if len(crossings) < 3:
-        raise WaveError("fewer than three rising crossings: the divider does not toggle")
-    return (len(crossings) - 1) / (crossings[-1] - crossings[0])
-
-
 def figures(time, clock, in_phase, quadrature, input_frequency, start, stop):
     """Division ratio, phase error, balance and swings of one run; Q is to trail I by 90 degrees."""
-    ratio = input_frequency / output_frequency(time, in_phase, start, stop)
+    ratio = input_frequency / waves.frequency(time, in_phase, start, stop)
     if abs(ratio - 2) > RATIO_TOLERANCE:
-        raise WaveError(f"the divider runs at 1/{ratio:.3f} of its input, not 1/2")
+        raise waves.WaveError(f"the divider runs at 1/{ratio:.3f} of its input, not 1/2")
     half = input_frequency / 2
     first = fundamental(time, in_phase, half, start, stop)
     second = fundamental(time, quadrature, half, start, stop)
@@ -41,9 +33,9 @@ def figures(time, clock, in_phase, quadrature, input_frequency, start, stop):
         "ratio": ratio,
         "phase_error_deg": lag - 90,
         "amplitude_imbalance_db": 20 * np.log10(abs(first) / abs(second)),
-        "swing_i_pk_v": swing(time, in_phase, start, stop),
-        "swing_q_pk_v": swing(time, quadrature, start, stop),
-        "clock_swing_pk_v": swing(time, clock, start, stop),
+        "swing_i_pk_v": waves.swing(time, in_phase, start, stop),
+        "swing_q_pk_v": waves.swing(time, quadrature, start, stop),
+        "clock_swing_pk_v": waves.swing(time, clock, start, stop),
         "fundamental_i_v": abs(first),
     }
 

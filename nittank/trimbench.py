@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from . import lock, phasenoise, post, quadrature, sim, trim, waves
+from . import lock, phasenoise, post, sim, trim, waves
 
 TRIM_TEMPERATURE = 27
 TRIM_VDD = 1.8
@@ -47,7 +47,7 @@ def measure(name, header_text, netlist, folder, band, amp, tune):
         "swing": swing,
         "tank_swing": waves.swing(time, tank, *WINDOW),
         "supply_current": -waves.mean_over_cycles(time, supply, output, *WINDOW),
-        "lo_frequency": quadrature.output_frequency(time, in_phase, *WINDOW),
+        "lo_frequency": waves.frequency(time, in_phase, *WINDOW),
     }
 
 
