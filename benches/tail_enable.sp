@@ -23,6 +23,7 @@ cwire_en en 0 20f
 cwire_enb enb 0 20f
 
 * tail_en and its complement from ctrl's drivers, 100 ps edges through 1 kOhm, at 1 us
+* en is low in the operating point, so this is the rise after a long power-down
 ven en_drive 0 pwl(0 0 1u 0 1.0001u {vdd})
 ren en_drive en 1k
 venb enb_drive 0 pwl(0 {vdd} 1u {vdd} 1.0001u 0)

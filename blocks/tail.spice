@@ -6,7 +6,8 @@
 * varactor gates, so the filter's corner sits near 13.6 kHz (400 kOhm into about 31 pF, the
 * output device's own gate included): it cuts the bias, DAC and reference noise, and its
 * resistor's own noise falls as 1/(C sqrt(R)) above the corner. After iref arrives the gate
-* takes 60 to 77 us to settle within 1 %; the enable boost below covers only tail_en's edge.
+* takes 60 to 77 us to settle within 1 %; the enable boost below covers only tail_en's edge, and
+* only after a long power-down.
 xref idac idac vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 xrf idac vg vss sky130_fd_pr__res_high_po_0p35 l=400
 * gate capacitors, about 3.4 pF of thin oxide each
@@ -43,7 +44,8 @@ xten icas tail_en vcg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=
 xtep icas tail_enb vcg vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xtoff vcg tail_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* enable boost: for a few microseconds after tail_en rises the gate filter is bypassed
+* enable boost: after a long power-down, the gate filter is bypassed for a few microseconds after
+* tail_en rises
 * Turning the cascode on moves the output device from triode to saturation, and its channel
 * charge kicks the mirror gate by tens of millivolts; through the 400 kOhm filter that took
 * 35 us to settle. The bypass gate rests at idac through 2 MOhm, so the switch sits at Vgs = 0
@@ -52,7 +54,9 @@ xtoff vcg tail_enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 xcpulse tail_en pulse sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcpulse_load pulse vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xrpulse pulse idac vss sky130_fd_pr__res_high_po_0p35 l=2000
-* clamps the pulse node near -0.6 V when tail_en falls
+* clamps the pulse node near -0.6 V when tail_en falls. The node recovers through the 2 MOhm with
+* a time constant near 5.5 us, so after en has been low for only a few microseconds tail_en's rise
+* no longer lifts the switch, and the kick settles through the 400 kOhm filter.
 xdpulse vss pulse sky130_fd_pr__diode_pw2nd_05v5 area=0.25 perim=2
 xbypass idac pulse vg vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends tail

@@ -10,7 +10,7 @@ netlists and of the layout plan, and R20 to R28 from a review of the drawn core,
 and the datasheet, with the trim bench run at crossings of process against supply and
 temperature, and of the plan for the fine tune and the quadrature stage. R29 to R39 came from
 a review of the two-group varactor and of the plans for phase noise at the lock point and for
-drawing the current path.
+drawing the current path. R40 came from runs of the tail with a short power-down.
 
 .. list-table::
    :header-rows: 1
@@ -385,3 +385,9 @@ drawing the current path.
        from the first probes', and the trim bench uses it.
      - tests/test_trim.py: a die whose frequency moves 1.2 % with the amplitude code trims to
        the band nearest 2.4 GHz at its held codes, in both cases of the amplitude code
+   * - R40
+     - After a power-down of a few microseconds the boost's node has not recovered from its
+       clamp, so the tail current starts high.
+     - Minor
+     - The documents limit the 1 % figure to a long power-down.
+     - none: no bench runs a short power-down

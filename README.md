@@ -146,10 +146,12 @@ block's share of the tank noise current and of the FM term at tt and ff_hot. Sup
 yield (100 of 100 dies at every corner, `make trim-yield`) were recorded at 38b9c95, before the
 tail and gate-feed changes, and were not run again.
 
-Steady-state benches start with en high in the operating point. From an enable step the tail
-current is within 1 % after 0.26 to 1.75 us (`make tail-enable`), because a switch bypasses the
-tail's gate filter for a few microseconds after tail_en rises, and the trimmed die's swing is within
-1 % after 0.22 us at ss_hot and 0.17 us at ff_cold (`make settle`, at 1ea0687). The frequency then
+Steady-state benches start with en high in the operating point. From an enable step after a long
+power-down the tail current is within 1 % after 0.26 to 1.75 us (`make tail-enable`), because a
+switch bypasses the tail's gate filter for a few microseconds after tail_en rises, and the trimmed
+die's swing is within 1 % after 0.22 us at ss_hot and 0.17 us at ff_cold (`make settle`, at
+1ea0687). After a power-down of a few microseconds the switch does not act and the tail current
+fails that figure, settling through the gate filter over tens of microseconds. The frequency then
 drifts by up to 0.15 % over microseconds while the varactor gates recharge, which a PLL tracks;
 signoff/pending lists it against the 0.05 % the benches' windows are held to. After iref
 arrives the tail current needs 60 to 77 us to settle within 1 % (`make iref-start`).

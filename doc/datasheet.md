@@ -79,7 +79,7 @@ amplitude codes from the trim at 27 C and 1.8 V, then held at the corner.
 | Tail current noise at 1 MHz | .noise at the lock point's operating point | 0.074 (ff_cold) | 0.084 | 0.089 (ss_hot) | nA/rtHz |
 | Loaded tank Q, trimmed | at the oscillation frequency | 5.99 (ss_hot) | 9.27 | 14.9 (ff_cold) | |
 | Start-up time t90 | from en, band code 15, amplitude code 0, 1 mV imbalance | 7.2 (ff_cold) | 7.5 | 11.3 (ss_cold) | ns |
-| Tail current settling to 1 % | from tail_en, enable boost (`make tail-enable`) | 0.26 (tt) | 0.26 | 1.75 (ff_cold) | us |
+| Tail current settling to 1 % | from tail_en after a long power-down, enable boost (`make tail-enable`) | 0.26 (tt) | 0.26 | 1.75 (ff_cold) | us |
 | Tail current settling to 1 % | from iref's arrival, enable high (`make iref-start`) | 60.2 (ff_cold) | 68.5 | 76.5 (ss_hot) | us |
 | Swing settling to 1 % | from en, trimmed (`make settle` at 1ea0687, ss_hot and ff_cold only) | 0.17 (ff_cold) | | 0.22 (ss_hot) | us |
 | Frequency settling to 1 % / 0.05 % | from en, trimmed (`make settle` at 1ea0687, ss_hot and ff_cold only) | 0.004 / 0.098 (ff_cold / ss_hot) | | 0.005 / 0.123 (ss_hot / ff_cold) | us |
@@ -210,7 +210,12 @@ the slowest of the five corners. The final swing keeps settling slowly as the ta
 gate filter recovers from the enable edge. A switch bypasses that filter for a few microseconds
 after tail_en rises, so the tail current is within 1 % of its final value 0.26 to 1.75 us after
 tail_en (`make tail-enable`) and the trimmed die's swing within 1 % after 0.22 us at ss_hot and
-0.17 us at ff_cold (`make settle`, at 1ea0687, before the cascode reservoir grew). The frequency is
+0.17 us at ff_cold (`make settle`, at 1ea0687, before the cascode reservoir grew). This holds
+after a long power-down. The boost's coupling node is clamped when tail_en falls and recovers
+through 2 MOhm, so after en has been low for only a few microseconds the boost does not act.
+The tail current then fails the 1 % figure. It starts high and settles through the 400 kOhm gate
+filter over tens of microseconds, and while it does the swing is a little larger and the
+frequency a little lower. The frequency is
 within 1 % after 5 ns and within 0.05 % after 98 ns at ss_hot and 123 ns at ff_cold, and then
 drifts by 0.15 % over microseconds as the varactor gates recharge through their bias resistors.
 

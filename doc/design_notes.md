@@ -440,7 +440,7 @@ tail current's noise at 1 MHz is 0.098 nA at tt and 0.108 nA at ss_cold instead 
 -40 C (-127.03 dBc/Hz), where the swing path's sensitivity is large. The cascode diode's reservoir
 grew from 6.9 to 27 pF instead (46ec67a): on the diode's own 1/gm it puts a pole near 175 kHz in
 front of the cascode gate, and the same crossing read -129.19 dBc/Hz with 0.078 nA of tail current
-noise (scratch trim bench), while the tail still settles within 1 % 0.26 to 1.75 us after tail_en. The trapezoidal rule rings from sample to sample in the deck's ideal source current,
+noise (scratch trim bench), while the tail still settles within 1 % 0.26 to 1.75 us after tail_en from a long power-down. The trapezoidal rule rings from sample to sample in the deck's ideal source current,
 so the deck integrates with Gear's method.
 
 ## Tail current from iref's arrival
