@@ -6,8 +6,7 @@
 * varactor gates, so the filter's corner sits near 13.6 kHz (400 kOhm into about 31 pF, the
 * output device's own gate included): it cuts the bias, DAC and reference noise, and its
 * resistor's own noise falls as 1/(C sqrt(R)) above the corner. After iref arrives the gate
-* takes 60 to 77 us to settle within 1 %; the enable boost below covers only tail_en's edge, and
-* only after a long power-down.
+* takes 60 to 77 us to settle within 1 %; the enable boost below covers only tail_en's edge.
 xref idac idac vss vss sky130_fd_pr__nfet_01v8 w=30 l=2 nf=6 ad=8.7 as=8.7 pd=63.48 ps=63.48
 xrf idac vg vss sky130_fd_pr__res_high_po_0p35 l=400
 * gate capacitors, about 3.4 pF of thin oxide each
